@@ -4,7 +4,7 @@ NGSPICE ?= ngspice
 COSIM_DIR := build/cosim
 RTL := rtl/sar_control.sv rtl/sar_cosim.sv
 
-.PHONY: all cosim convert test clean
+.PHONY: all cosim layout convert crossings test clean
 
 all: cosim
 
@@ -20,12 +20,21 @@ $(COSIM_DIR)/sar_cosim.so: $(RTL)
 		$(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	mv $(COSIM_DIR)/.so $@
 
+# drawn core, written to build/layout
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/layout
+
 # typical conversion, printing the codes
 convert: cosim
 	signoff sim signoff/ullage.toml convert --corner tt
 
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: cosim
+	signoff run crossings/crossings.toml -j 3 --out build/crossings
+
 # whole sign-off, then the project's own tests
-test: cosim
+test: cosim layout
 	status=0; \
 	signoff run signoff/ullage.toml || status=$$?; \
 	python3 -m pytest -q tests || status=$$?; \

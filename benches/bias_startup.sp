@@ -5,16 +5,16 @@ Vramp ramp 0 PWL(0 0 10u {vdd})
 Rramp ramp vdd 10
 
 * bias under test
-Xbias vdd 0 pbias pcasc nbias ptat_bias
+Xbias vdd 0 pbias pcasc nbias pbias_comp ptat_bias
 
 * sensor on pbias and pcasc
 Xsensor vdd 0 pbias pcasc vbe vbe_sensor
 
-* comparator on pbias, input held near mid-window
+* comparator on its own bias leg, input held near mid-window
 Vdac dac_src 0 0.6
 Rdac dac_src vdac 90k
 Cdac vdac 0 150f
-Xcomp vdd 0 pbias vdac vbe comp comparator
+Xcomp vdd 0 pbias_comp vdac vbe comp comparator
 Ccomp comp 0 5f
 
 * reference buffer on nbias, string as its load
@@ -27,6 +27,7 @@ Cstring vtop 0 6p
 * bias wiring, estimated
 * pbias and nbias run across the macro (about 400 um of met1).
 Cw_pbias pbias 0 80f
+Cw_pbias_comp pbias_comp 0 40f
 Cw_pcasc pcasc 0 40f
 Cw_nbias nbias 0 80f
 
@@ -40,7 +41,7 @@ Xprobe_n probe_n probe_n 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=
 * Its operating point is seeded live, so the final current never comes from the ramp.
 Vsteady steady_src 0 {vdd}
 Rsteady steady_src steady 10
-Xlive steady 0 live_pbias live_pcasc live_nbias ptat_bias
+Xlive steady 0 live_pbias live_pcasc live_nbias live_pbias_comp ptat_bias
 Xlive_p live_u live_pbias steady steady sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xlive_c live_d live_pcasc live_u steady sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Vlive live_d live_n 0
@@ -54,7 +55,7 @@ Xrep rep 0 0 sky130_fd_pr__res_high_po w=0.35 l=10
 
 .control
 set num_threads=1
-save i(vprobe) i(vlive) v(xbias.kick) v(rep)
+save i(vprobe) i(vlive) v(xbias.kick) v(rep) @m.xbias.xsense_p.msky130_fd_pr__pfet_01v8[id]
 tran 10n 40u 0 20n
 
 * reference must be live
@@ -85,9 +86,16 @@ meas tran kick_peak max v(xbias.kick)
 let startup_ua = kick_20u/r_kick*1e6
 let startup_peak_ua = kick_peak/r_kick*1e6
 
+* sense pull-up current at 20 us
+* This is standing current from VDD to VSS, not injection into the core, so it
+* is printed apart from startup_ua.
+meas tran sense_20u find @m.xbias.xsense_p.msky130_fd_pr__pfet_01v8[id] at=20u
+let sense_ua = abs(sense_20u)*1e6
+
 echo "settle_us = $&settle_us"
 echo "startup_ua = $&startup_ua"
 echo "startup_peak_ua = $&startup_peak_ua"
 echo "bias_ua = $&bias_ua"
+echo "sense_ua = $&sense_ua"
 .endc
 .end

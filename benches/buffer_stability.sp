@@ -8,8 +8,9 @@ Rref_source vref_source vref 1k
 Cref_pin vref 0 0.5p
 
 * bias
-Xbias vdd 0 pbias pcasc nbias ptat_bias
+Xbias vdd 0 pbias pcasc nbias pbias_comp ptat_bias
 Cw_pbias pbias 0 80f
+Cw_pbias_comp pbias_comp 0 40f
 Cw_nbias nbias 0 80f
 
 * buffer and its load
@@ -17,7 +18,7 @@ Xbuffer vdd 0 nbias vref vtop ref_buffer
 Cw_vtop vtop 0 60f
 Xdac vdd 0 vtop sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdac string_dac
-Xcomp vdd 0 pbias vdac vbe comp comparator
+Xcomp vdd 0 pbias_comp vdac vbe comp comparator
 Ccomp_load comp 0 5f
 
 * trial code 128, held

@@ -17,7 +17,7 @@ Comparator delay and overload recovery
 * supply and bias
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
-Xbias VDD VSS pbias pcasc nbias ptat_bias
+Xbias VDD VSS pbias pcasc nbias pbias_comp ptat_bias
 
 * reference and string
 Vref_source vref_source 0 {vref}
@@ -70,7 +70,7 @@ Cdrive_wire drive_end VSS 40f
 Xdrive_n drive_end sense_off inn VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 Xdrive_p drive_end sense_on inn VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-Xdut VDD VSS pbias inp inn comp comparator
+Xdut VDD VSS pbias_comp inp inn comp comparator
 Ccomp_load comp VSS 5f
 
 .control
@@ -78,7 +78,7 @@ set num_threads=1
 
 * sensor level and output resistance
 op
-let live = (v(VDD) - v(pbias)) gt 0.3
+let live = (v(VDD) - v(pbias_comp)) gt 0.3
 set live_flag = "$&live"
 let level = v(drive)
 set wanted = "$&level"
@@ -147,7 +147,7 @@ set inn_kohm = "$&inn_resistance_kohm"
 
 * find the trip, inp against inn
 op
-let live = (v(VDD) - v(pbias)) gt 0.3
+let live = (v(VDD) - v(pbias_comp)) gt 0.3
 let live_both = $live_flag and live
 set live_flag = "$&live_both"
 let half = v(VDD) / 2

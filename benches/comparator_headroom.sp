@@ -3,29 +3,33 @@ Comparator tail headroom
 * supply and bias
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
-Xbias VDD VSS pbias pcasc nbias ptat_bias
+Xbias VDD VSS pbias pcasc nbias pbias_comp ptat_bias
 
 * inputs at the top of the window
 Vinn inn 0 0.85
 Vinp inp 0 0.85
 
-Xdut VDD VSS pbias inp inn comp comparator
+Xdut VDD VSS pbias_comp inp inn comp comparator
 * the SAR input and about 20 um of wire
 Ccomp_load comp VSS 5f
 
-* The tail's own vdsat is read from its first unit, which needs the schematic's
-* device names, so run this bench with --schematic once the comparator is drawn.
-.save v(VDD) v(pbias) v(xdut.tail) @m.xdut.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* tail replica
+* A drawn comparator's devices are renumbered in extraction, so vdsat is read
+* from one tail unit in the bench with the same gate, source and drain voltages.
+Xreplica replica_drain pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Ereplica replica_drain 0 xdut.tail 0 1
+
+.save v(VDD) v(pbias_comp) v(xdut.tail) @m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set num_threads=1
 
 * operating point at 0.85 V
 op
-let live = (v(VDD) - v(pbias)) gt 0.3
+let live = (v(VDD) - v(pbias_comp)) gt 0.3
 set live_flag = "$&live"
 let vsd_at_850_mv = (v(VDD) - v(xdut.tail)) * 1000
-let vdsat_at_850_mv = abs(@m.xdut.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsat_at_850_mv = abs(@m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 print vsd_at_850_mv vdsat_at_850_mv
 let margin = vsd_at_850_mv - vdsat_at_850_mv
 set margin_850 = "$&margin"
@@ -34,10 +38,10 @@ set margin_850 = "$&margin"
 alter vinn dc = 0.88
 alter vinp dc = 0.88
 op
-let live = (v(VDD) - v(pbias)) gt 0.3
+let live = (v(VDD) - v(pbias_comp)) gt 0.3
 set live_flag_880 = "$&live"
 let vsd_at_880_mv = (v(VDD) - v(xdut.tail)) * 1000
-let vdsat_at_880_mv = abs(@m.xdut.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let vdsat_at_880_mv = abs(@m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 print vsd_at_880_mv vdsat_at_880_mv
 let margin = vsd_at_880_mv - vdsat_at_880_mv
 

@@ -3,13 +3,13 @@ Comparator input-referred offset
 * supply and bias
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
-Xbias VDD VSS pbias pcasc nbias ptat_bias
+Xbias VDD VSS pbias pcasc nbias pbias_comp ptat_bias
 
 * inputs at the common mode
 Vinn inn 0 {vcm}
 Vinp inp 0 {vcm}
 
-Xdut VDD VSS pbias inp inn comp comparator
+Xdut VDD VSS pbias_comp inp inn comp comparator
 * the SAR input and about 20 um of wire
 Ccomp_load comp VSS 5f
 
@@ -18,7 +18,7 @@ set num_threads=1
 
 * read the operating point
 op
-let live = (v(VDD) - v(pbias)) gt 0.3
+let live = (v(VDD) - v(pbias_comp)) gt 0.3
 let half = v(VDD) / 2
 let bracket_low = v(inn) - 25m
 let bracket_high = v(inn) + 25m

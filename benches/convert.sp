@@ -42,6 +42,32 @@ meas tran v_bottom_tap avg v(xdut.xdac.tap256) from=4.5u to=23.5u
 meas tran vbe_first avg v(xdut.vbe) from=4.5u to=13.5u
 meas tran vbe_second avg v(xdut.vbe) from=14.5u to=23.5u
 
+* vbe kick and return after each clock edge
+* Each period's settled vbe is its value 20 ns before the next edge, and the
+* return time is the last time vbe sits more than a quarter LSB from it.
+let quarter_lsb = (v_top_tap - v_bottom_tap) / 1024
+let kick_worst = 0
+let return_worst = 0
+let edge = 4.5u
+while edge < 23.6u
+  let settled_at = edge + 980n
+  meas tran vbe_settled find v(xdut.vbe) at=$&settled_at
+  let window = (time gt edge) * (time lt settled_at)
+  let deviation = abs(v(xdut.vbe) - vbe_settled) * window
+  let kick = vecmax(deviation)
+  let outside_time = (deviation gt quarter_lsb) * time
+  let return_time = vecmax(outside_time) - edge
+  if kick > kick_worst
+    let kick_worst = kick
+  end
+  if return_time > return_worst
+    let return_worst = return_time
+  end
+  let edge = edge + 1u
+end
+let vbe_kick_mv = kick_worst * 1e3
+let vbe_return_ns = return_worst * 1e9
+
 * supply currents over the conversions
 meas tran i_analog avg vdd#branch from=4.5u to=23.5u
 meas tran i_driver avg vddd#branch from=4.5u to=23.5u
@@ -70,5 +96,7 @@ echo "code_error_lsb = $&code_error"
 echo "analog_ua = $&analog_ua"
 echo "driver_ua = $&driver_ua"
 echo "idd_ua = $&idd"
+echo "vbe_kick_mv = $&vbe_kick_mv"
+echo "vbe_return_ns = $&vbe_return_ns"
 .endc
 .end

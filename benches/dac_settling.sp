@@ -8,8 +8,9 @@ Rref_source vref_source vref 1k
 Cref_pin vref 0 0.5p
 
 * bias
-Xbias vdd 0 pbias pcasc nbias ptat_bias
+Xbias vdd 0 pbias pcasc nbias pbias_comp ptat_bias
 Cw_pbias pbias 0 80f
+Cw_pbias_comp pbias_comp 0 40f
 Cw_nbias nbias 0 80f
 
 * sensor stand-in, crossed by the second and third steps
@@ -42,7 +43,7 @@ Xdac vdd 0 vtop sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 Xselect vdd 0 trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 select_drivers
-Xcomp vdd 0 pbias vdac vbe comp comparator
+Xcomp vdd 0 pbias_comp vdac vbe comp comparator
 Ccomp_load comp 0 5f
 
 .control

@@ -5,11 +5,12 @@ Vramp ramp 0 PWL(0 0 10u {vdd})
 Rramp ramp vdd 10
 
 * bias and sensor
-Xbias vdd 0 pbias pcasc nbias ptat_bias
+Xbias vdd 0 pbias pcasc nbias pbias_comp ptat_bias
 Xsensor vdd 0 pbias pcasc vbe vbe_sensor
 
 * bias wiring, estimated
 Cw_pbias pbias 0 80f
+Cw_pbias_comp pbias_comp 0 40f
 Cw_pcasc pcasc 0 40f
 Cw_nbias nbias 0 80f
 

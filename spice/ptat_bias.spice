@@ -1,5 +1,5 @@
 * PTAT bias
-.subckt ptat_bias VDD VSS pbias pcasc nbias
+.subckt ptat_bias VDD VSS pbias pcasc nbias pbias_comp
 
 * core mirror, pbias units and pcasc cascodes
 Xcore_p1 adrain pcore VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -49,6 +49,32 @@ Xdist_p4 pdrain4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.
 Xdist_pc4 pbias pcasc pdrain4 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xdist_p5 pdrain5 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xdist_pc5 pbias pcasc pdrain5 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* comparator's own pbias, 5 uA
+* The comparator's decision kicks its bias gates for about 100 ns. Its own
+* leg, a copy of the one above, keeps that kick off pbias, nbias and the
+* sensor, so the buffer's sinks need no filter.
+Xcomp_n1 cdrain1 ncore VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_nc1 ccasc ncasc cdrain1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_n2 cdrain2 ncore VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_nc2 ccasc ncasc cdrain2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_n3 cdrain3 ncore VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_nc3 ccasc ncasc cdrain3 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_n4 cdrain4 ncore VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_nc4 ccasc ncasc cdrain4 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_n5 cdrain5 ncore VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_nc5 ccasc ncasc cdrain5 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xcomp_r pbias_comp ccasc VSS sky130_fd_pr__res_high_po w=0.35 l=48
+Xcomp_p1 cpdrain1 pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_pc1 pbias_comp ccasc cpdrain1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_p2 cpdrain2 pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_pc2 pbias_comp ccasc cpdrain2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_p3 cpdrain3 pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_pc3 pbias_comp ccasc cpdrain3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_p4 cpdrain4 pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_pc4 pbias_comp ccasc cpdrain4 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_p5 cpdrain5 pbias_comp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcomp_pc5 pbias_comp ccasc cpdrain5 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * nbias and the NMOS cascode gate, 5 uA
 * Five nbias units take five pbias units, and the drop across Xnbias_r puts

@@ -1,17 +1,11 @@
 * Reference buffer
 .subckt ref_buffer VDD VSS nbias vref vtop
 
-* nbias filter
-* The comparator's decision kicks the shared bias by a few mV for about 100 ns.
-* Unfiltered, the sink on vtop followed the kick and held the taps off for
-* 300 ns. About 1.5 Mohm into the 32 gates below is a filter of about 1 us.
-Xnbias_filter nbias nbias_quiet VSS sky130_fd_pr__res_xhigh_po_0p35 L=200
-
 * tail, four nbias units for 4 uA
-Xtail1 tail nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xtail2 tail nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xtail3 tail nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xtail4 tail nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xtail1 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xtail2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xtail3 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xtail4 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair
 * W/L = 10 keeps the lvt pair in weak inversion, which leaves about 0.3 V
@@ -46,34 +40,34 @@ Xout17 vtop stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 p
 Xout18 vtop stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xout19 vtop stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xout20 vtop stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink1 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink2 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink3 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink4 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink5 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink6 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink7 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink8 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink9 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink10 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink11 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink12 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink13 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink14 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink15 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink16 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink17 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink18 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink19 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink20 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink21 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink22 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink23 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink24 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink25 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink26 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink27 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xsink28 vtop nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink1 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink2 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink3 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink4 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink5 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink6 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink7 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink8 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink9 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink10 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink11 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink12 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink13 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink14 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink15 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink16 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink17 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink18 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink19 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink20 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink21 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink22 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink23 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink24 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink25 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink26 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink27 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink28 vtop nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Miller compensation
 * The 1.8 pF capacitor puts the crossover near 3.5 MHz with the pair's 45 uS.
