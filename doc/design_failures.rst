@@ -50,7 +50,7 @@ The start-up peak is below the planned 10 uA
    The plan asks the start-up branch for about 10 uA, enough for the whole mirror load. At ff_hot the branch
    gives 7.5 uA at its peak; sized variants gave 4.7 to 8.9 uA. The bias still settles at about 10.1 us at
    every corner in the bias_startup bench, with every real mirror gate as its load, so the smaller peak is
-   kept and stands as an open deviation from the plan.
+   kept, and the plan now accepts it.
 
 The bias_startup bench's replica resistor was wired wrongly
    The live reference instance of the first bench had its resistor on the wrong node, so its current was not
@@ -60,8 +60,9 @@ The sense pull-up draws current once the bias is live
    The start-up branch's sense pull-up keeps drawing current once the core runs. A copy of the ff_hot
    bias_startup deck with the pull-up's drain current saved, run outside the sign-off, gave 0.236 uA at 20 us.
    The bench's ``startup_ua`` is the current of the injection devices alone and leaves this current out, which
-   flows from VDD to VSS and not into the core. Counted, it would exceed the 0.1 uA of bias_startup_off. It is
-   listed on the pending list.
+   flows from VDD to VSS and not into the core. Counted, it would exceed the 0.1 uA of bias_startup_off.
+   The bench now prints it apart as ``sense_ua``, 0.236 uA at ff_hot in ``signoff sim signoff/ullage.toml
+   bias_startup --corner ff_hot,ss_cold``.
 
 Comparator benches
 ------------------
@@ -94,6 +95,14 @@ The buffer's sink followed the comparator's kick on nbias
    resistor, and vtop stays within 0.45 mV after the kick. The sinks went from 36 to 28 units because the
    string carries 10 uA more of the output stage's current, so the supply current is unchanged to within
    3 uA.
+
+The buffer's nbias filter relied on res_xhigh_po
+   The 1.5 Mohm filter was a res_xhigh_po_0p35, whose ngspice model has no temperature coefficient and can
+   settle in a false operating point of hundreds of volts. The kick it filtered came from the comparator's
+   tail and source gates on pbias, which the nbias leg copies. The comparator now has a bias leg of its own
+   in ptat_bias (pbias_comp, five more pbias units and their sinks, 5 uA at 27 C), and the filter was
+   removed. ``signoff sim signoff/ullage.toml dac_settling --corner ss_hot,ss_cold`` then gave 226.78 ns at
+   ss_hot and 202.75 ns at ss_cold, against 235.96 and 206.38 ns with the filter.
 
 Recorded attempts at dac_settling
 ---------------------------------

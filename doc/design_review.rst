@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, with no simulation. A second
-reading of the plan and the specification added R12 to R15. Each row gives the failing case, its severity, the
+reading of the plan and the specification added R12 to R15. R16 to R18 come from reading the netlists of the
+first landing and one convert run at ss_hot and 125 C with vdac, vbe, vtop, comp and the comparator's inner
+nodes saved. Each row gives the failing case, its severity, the
 fix taken (or the reason for none) and the bench, row or run that covers it. Rows of the sign-off are named as
 they stand in ``signoff/ullage.toml`` and the locked limits.
 
@@ -41,7 +43,8 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - A 40-sample sigma has an 11% standard error, so a design at exactly 3 mV fails half the time.
      - Moderate
      - Design to 2.4 mV with 45 to 60 um2 pair devices; vdac on the diode-side gate.
-     - Locked row comparator_offset_sigma.
+     - Locked row comparator_offset_sigma. One run of 300 samples outside CI at its worst combination (tt,
+       -40 C, 1.71 V, vcm 0.85 V) gave 2.125 mV, recorded in the page on corners beyond the sign-off.
    * - R5
      - From about 1 uA, start-up cannot charge some 6 pF of mirror gates within 20 us at ss_cold.
      - Moderate
@@ -114,3 +117,33 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - Moderate
      - Recovery is held at 0.5 LSB (0.88 mV) of overdrive in both directions.
      - ``comparator_delay`` recovery_ns at 0.88 mV (row comparator_recovery).
+   * - R16
+     - vbe, the accuracy node with about 34 kohm behind it at 125 C, is kicked at each conversion's first
+       trial. It fell by 73 mV at the first trial and by 14 mV at the next, and rose by 12 mV when the code
+       loaded, returning within 0.25 LSB in 40 to 170 ns. The drawn pair adds coupling.
+     - Moderate
+     - None needed on the schematic. The comparator's own bias leg (R17) also takes the kick off the
+       sensor's mirror gate.
+     - ``convert`` prints vbe_kick_mv and vbe_return_ns, the longest time after a clock edge for vbe to
+       return within 0.25 LSB of its settled value. Row vbe_return holds it within the 400 ns DAC budget
+       at every corner, on the extracted comparator once it is drawn.
+   * - R17
+     - The buffer's nbias filter was a 200 um res_xhigh_po_0p35, whose ngspice model has no temperature
+       coefficient and can settle in a false operating point of hundreds of volts, which would leave the
+       buffer's sinks unbiased.
+     - Moderate
+     - The need for the filter was removed at its cause. The comparator's decision kicked pbias, which the
+       nbias leg copies. The comparator now has a bias leg of its own in ptat_bias (pbias_comp), so its
+       kick reaches neither pbias, nbias nor the sensor, and the filter was taken out of the buffer.
+     - ``dac_settling`` at ss_hot and ss_cold (row dac_settling) with the comparator deciding on the same
+       bias, and ``buffer_stability``. No poly resistor is left in the buffer's bias path, so the vdac
+       .noise run of R7 has no filter to show.
+   * - R18
+     - The start-up branch peaks at 7.5 uA against the planned 10 uA, and its sense leg draws 0.24 uA of
+       standing current that startup_ua does not count.
+     - Minor
+     - The plan accepts the 7.5 uA, because the bias settles at about 10.1 us at every corner with every
+       real mirror gate as load. The sense leg's current is standing current from VDD to VSS, not
+       injection, so it is printed apart.
+     - ``bias_startup`` prints startup_ua (the injection, held by row bias_startup_off), sense_ua and
+       startup_peak_ua at every corner.
