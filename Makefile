@@ -33,10 +33,14 @@ convert: cosim
 crossings: cosim
 	signoff run crossings/crossings.toml -j 3 --out build/crossings
 
-# whole sign-off, then the project's own tests
+# whole sign-off of every configuration, then the project's own tests
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: cosim layout
 	status=0; \
-	signoff run signoff/ullage.toml || status=$$?; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=$$?; \
+	done; \
 	python3 -m pytest -q tests || status=$$?; \
 	exit $$status
 

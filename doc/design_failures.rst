@@ -125,3 +125,49 @@ Attempt 2
    sinks cut to 28 units. dac_settling gave 235.96 ns at ss_hot and 206.38 ns at ss_cold, string_inl
    0.1193 LSB, buffer_phase_margin 73.2 to 79.8 deg over the five corners, and bias_startup 10.07 us at
    ss_cold. This attempt met the limit and was kept.
+
+Layout
+------
+
+The figures in this section come from ``signoff extract`` and ``signoff run`` of the two drawn blocks'
+configurations, and from single-corner ``signoff sim`` runs of the named benches, unless a diagnostic copy is
+named.
+
+A dummy on the pair's own diffusion was not dropped
+   LVS drops a dummy only when every terminal of it sits on one net. A dummy finger that shared the comparator
+   pair's diffusion had its outer terminal on tail, and in the buffer the pair's dummy gates were on VSS with
+   their source and drain on tail, so netgen counted an extra device in both. The comparator's dummies now
+   sit on their own diffusion with every terminal on VDD, and every terminal of a buffer dummy is tied to one
+   net (VSS, tail or VDD).
+
+The drawn comparator was 30 ns slower
+   The first drawn comparator gave 198.5 ns of delay at ss_cold and vcm 0.85 V in the whole-chain
+   comparator_delay bench, against 168.7 ns on the schematic. Schematic copies with a capacitor added at one
+   node at a time, run outside the sign-off, showed that the gain stage multiplies the coupling from stage1
+   to stage2 (3.2 fF cost 13 ns), while capacitance on tail and diode cost nothing. The gain device's drains
+   are now contacted over 1 um, the inverter's NMOS drain over 0.6 um, and the NMOS straps were reordered.
+   The coupling fell from 3.23 to 1.04 fF, and the delay to 179.5 ns (recovery 430.0 ns against 411.5 ns on
+   the schematic).
+
+The buffer's mirror and stage1 tracks coupled
+   The first drawn buffer gave 68.6 deg of phase margin at ff_hot in buffer_stability, against 72.0 deg on
+   the schematic, because the mirror and stage1 tracks ran side by side with 20.9 fF between them. The input
+   pair moved next to the metal 3 trunks and a supply track now runs between the two, which brought the
+   coupling to 4.8 fF and the margin to 70.6 deg.
+
+Contacts fell 5 nm off their enclosure
+   Cut rows are centred and snapped to the 5 nm grid. A guard ring whose corner sat on a 5 nm half step put
+   two licons 0.165 um apart, and once both cells were drawn by one script, the resistor's mcon rows sat
+   0.025 um inside metal 1 (met1.4), because floor() of a centre already on the grid fell one step short in
+   floating point. The buffer's rings are placed on a 10 nm grid, and a cut row now tries the nearest grid
+   point first. Both cells are clean in the kit's KLayout deck and in Magic's full rules.
+
+A whole-chain bench cannot judge a drawn block alone
+   The comparator_delay and buffer_stability benches hold the bias, string and sensor as schematics, so a
+   drawn block's own configuration could only report the row as met on the schematic. Each block
+   configuration therefore has its own bench with a copy of the block's bias leg and load
+   (``comparator_alone`` and ``buffer_alone``), and the locked rows stay on the whole-chain benches in the
+   converter's configuration, with the drawn blocks extracted. With the string lumped as 72 kohm and 6 pF at
+   vtop, buffer_alone gave 52.0 deg at ff_hot, because the whole capacitance then sits on the output. A
+   ladder of 16 sections with the same totals gave 70.2 to 78.0 deg over tt, ss_cold and ff_hot, within
+   1 deg of the whole-chain bench on the same extracted buffer.

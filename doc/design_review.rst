@@ -126,7 +126,7 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
        sensor's mirror gate.
      - ``convert`` prints vbe_kick_mv and vbe_return_ns, the longest time after a clock edge for vbe to
        return within 0.25 LSB of its settled value. Row vbe_return holds it within the 400 ns DAC budget
-       at every corner, on the extracted comparator once it is drawn.
+       at every corner, on the extracted comparator.
    * - R17
      - The buffer's nbias filter was a 200 um res_xhigh_po_0p35, whose ngspice model has no temperature
        coefficient and can settle in a false operating point of hundreds of volts, which would leave the

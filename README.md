@@ -11,11 +11,12 @@ the 0.9 V reference and never from VDD, so supply ripple and steps move neither 
  VDD ------->| ptat_bias |-------------->| vbe_sensor       |--- vbe --------------+
              | + startup |------+        | cascoded mirror, |                      |
              +-----------+      | nbias  | 2 x pnp_05v5     |                +-----v------+
-                                |        +------------------+     vdac --->| comparator |--- comp ---+
- VREF 0.9 V -->+------------+   |        +------------------------+   |    | lvt pair,  |            |
-               | ref_buffer |<--+        | string_dac             |---+    | half-I gain|            |
-               | 2-stage    |--- vtop -->| 28 + 256 + 228 units,  |        | + inverter |            |
-               | Miller     |            | binary TG tree mux     |<--+    +------------+            |
+                   | pbias_comp |        +------------------+     vdac --->| comparator |--- comp ---+
+                   +------------|------------------------------------------>| lvt pair,  |            |
+ VREF 0.9 V -->+------------+   |        +------------------------+   |    | half-I gain|            |
+               | ref_buffer |<--+        | string_dac             |---+    | + inverter |            |
+               | 2-stage    |--- vtop -->| 28 + 256 + 228 units,  |        +------------+            |
+               | Miller     |            | binary TG tree mux     |<--+                              |
                +------------+            +------------------------+   | sel, sel_b                   |
                                            +-------------------+      |     +------------------+     |
                                            | select drivers    |------+     | sar_control (SV) |<----+
@@ -24,56 +25,98 @@ the 0.9 V reference and never from VDD, so supply ripple and steps move neither 
                                                                              ^ CLK 1 MHz, RST_N
 ```
 
+The comparator takes its bias from a leg of its own (pbias_comp), so the kick of its decisions reaches neither
+the sensor's mirror nor the buffer's sinks. The comparator and the reference buffer are drawn and are simulated
+as extracted layouts. The bias, sensor, string and select drivers are simulated as schematics with estimated
+wire loads.
+
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml` on 2026-12-25 (530 s wall on
-eight cores), simulated in ngspice on the schematic netlists with every analog block as kit transistors and the SAR
-logic in d_cosim. That run failed only on a pending row for dac_settling that nothing failed under any more, and
-the row was then removed. No block is laid out yet, so no figure is from an extracted layout, although rows 1 to 4
-of the specification are to be held on extracted cells.
+Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8` on 2026-12-25 (11 min
+34 s wall on eight cores), simulated in ngspice with the comparator and the reference buffer extracted from their
+layouts (Magic, capacitance only), the bias, sensor, string and select drivers on their schematics, and the SAR
+logic in d_cosim. The run ended SIGNOFF OPEN, and every item that failed in it is on the pending list. signoff
+words a row as "met on the schematic" whenever any block of its bench is a schematic, so the last column says
+which drawn blocks each figure used.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Drawn blocks in the run |
 |---|---|---|---|---|
-| conversion_typical | 1 LSB | 0.344 LSB (codes 36, 107, 217 at -40, 27, 125 C) | tt, 125 C | met |
-| conversion_corners | 1 LSB | 0.495 LSB (codes 35 to 218 over the corners) | ss_hot | met |
-| conversion_overload | 1 LSB | 0.110 LSB (codes 33, 65, 161) | ss_cold, -11.7 C | met |
-| comparator_offset_sigma | 3 mV | 1.94 mV (40 samples) | tt, -40 C, 0.85 V, 1.71 V | met |
-| comparator_noise | 0.45 mV rms | 0.079 mV rms (estimate from .noise) | ss_hot, 0.40 V | met |
-| comparator_delay | 300 ns | 169 ns | ss_cold, 0.85 V | met |
-| comparator_recovery | 500 ns | 412 ns | ss_cold, 0.85 V | met |
-| comparator_recovery_sensor_cold | 500 ns | 345 ns (inn on the sensor at 0.787 V) | ss_cold | met |
-| comparator_recovery_sensor_hot | 500 ns | 269 ns (inn on the sensor at 0.468 V) | ss_hot | met |
-| buffer_phase_margin | 55 deg | 73.2 deg | ff_hot | met |
-| bias_startup | 20 us | 10.07 us | ss_cold | met |
-| bias_startup_off | 0.1 uA | 7e-5 uA (injection devices alone) | ff_hot | met |
-| supply_step | 1 LSB | 0 LSB (107 before, 107, 107, 107 after at tt) | every corner | met |
-| supply_current | 180 uA | 108.0 uA (logic not counted) | tt, 125 C, 1.89 V | met |
-| pnp_cold_margin | 0 mV | 28.1 mV | ss_cold | met |
-| pnp_hot_margin | 0 mV | 29.9 mV | ff_hot | met |
-| comparator_tail_headroom | 0 mV | 222 mV | ss_cold | met |
-| dac_settling | 400 ns | 236 ns | ss_hot | met |
-| string_inl | 0.2 LSB | 0.119 LSB (40 samples) | tt | met |
+| conversion_typical | 1 LSB | 0.355 LSB (codes 36, 107, 217 at -40, 27, 125 C) | tt, 125 C | both |
+| conversion_corners | 1 LSB | 0.511 LSB (codes 35 to 218 over the corners) | ss_hot | both |
+| conversion_overload | 1 LSB | 0.107 LSB (codes 33, 65, 161) | ss_cold, -11.7 C | both |
+| comparator_offset_sigma | 3 mV | 1.98 mV (40 samples) | tt, -40 C, 0.40 V, 1.71 V | comparator |
+| comparator_noise | 0.45 mV rms | 0.079 mV rms (estimate from .noise) | ss_hot, 0.40 V | comparator |
+| comparator_delay | 300 ns | 179.5 ns | ss_cold, 0.85 V | both |
+| comparator_recovery | 500 ns | 429.9 ns | ss_cold, 0.85 V | both |
+| comparator_recovery_sensor_cold | 500 ns | 362.3 ns (inn on the sensor at 0.787 V) | ss_cold | both |
+| comparator_recovery_sensor_hot | 500 ns | 266.5 ns (inn on the sensor at 0.468 V) | ss_hot | both |
+| buffer_phase_margin | 55 deg | 70.6 deg | ff_hot | both |
+| bias_startup | 20 us | 10.06 us | ss_cold | both |
+| bias_startup_off | 0.1 uA | 7e-5 uA (injection devices alone) | ff_hot | both |
+| supply_step | 1 LSB | 0 LSB (107 before, 107, 107, 107 after at tt) | every corner | both |
+| supply_current | 180 uA | 114.2 uA (logic not counted) | tt, 125 C, 1.89 V | both |
+| pnp_cold_margin | 0 mV | 28.1 mV | ss_cold | none |
+| pnp_hot_margin | 0 mV | 29.9 mV | ff_hot | none |
+| comparator_tail_headroom | 0 mV | 222 mV | ss_cold | comparator |
+| dac_settling | 400 ns | 228 ns | ss_hot | both |
+| vbe_return | 400 ns | 118.8 ns (largest kick 86.6 mV at ff_hot) | ss_cold | both |
+| string_inl | 0.2 LSB | 0.119 LSB (40 samples) | tt | none |
+| buffer_offset_sigma | 2.9 mV | 2.31 mV (40 samples) | tt | both |
+| vbe_cold_sigma | 3.0 mV | 2.18 mV (40 samples) | tt, -40 C | none |
+| vbe_hot_sigma | 3.3 mV | 2.39 mV (40 samples) | tt, 125 C | none |
 
-The convert bench prints the analog and select-driver currents apart. At tt, 125 C and 1.89 V they are 107.7 uA
+The convert bench prints the analog and select-driver currents apart. At tt, 125 C and 1.89 V they are 113.9 uA
 and 0.35 uA. The SAR logic runs in d_cosim and draws no simulated current, so its share is not in supply_current
-yet.
+yet. The bounds of the three mismatch rows come from the kit's mismatch coefficients (each row's reason gives the
+sum), not from the simulated figures.
 
-The model, the logic bench, the reset test, the logic flow and the layouts are not built yet, so the rows
-model_agreement and logic_* are not measured and stand on the pending list with every other open item. CI prints
-that list.
+The model, the logic bench, the reset test and the logic flow are not built yet, so the rows model_agreement and
+logic_* are not measured and stand on the pending list with every other open item. CI prints that list.
+
+## Drawn core
+
+`layout/draw_core.py`, a klayout.db script, draws the comparator and the reference buffer. `make layout` writes
+them to `build/layout/`. Each has a configuration of its own, `signoff/comparator.toml` and
+`signoff/ref_buffer.toml`, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen,
+and one row on a bench that holds the block alone on a copy of its bias leg and load. Both ended SIGNOFF PASS in
+`signoff run signoff/comparator.toml -j 6` and `signoff run signoff/ref_buffer.toml -j 3` on 2026-12-25.
+
+| Cell | Area | Row on the block alone | Figure | Matching |
+|---|---|---|---|---|
+| comparator | 3062.5 um2 (41.16 x 74.40 um) | comparator_delay_alone, 300 ns | 156.9 ns at ss_cold, 0.85 V | pair in ABBA ABBA ABBA with dummies, the 20 tail and 10 gain-stage source units on one centroid, load and gain devices interleaved |
+| ref_buffer | 4386.8 um2 (125.89 x 34.84 um) | buffer_phase_margin_alone, 55 deg | 70.2 deg at ff_hot | pair in AABBBBAA with dummies, mirror load in the middle of the output row, dummies at every row's ends |
+
+`layout/plot_cells.py` draws the pictures below from the GDS files.
+
+![comparator](doc/comparator_layout.png) ![reference buffer](doc/ref_buffer_layout.png)
+
+The comparator configuration carries the planted layout fault, a pair drain column on the wrong net, which LVS
+refuses.
+
+## Corners beyond the sign-off
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (fast and hot at
+1.71 V, slow and hot at 1.89 V, and each device corner against the opposite passives corner). It is not part of
+CI. Every block met every row of its bench there, and `doc/crossings.rst` holds the figures, with the one run of
+comparator_offset at 300 samples (2.125 mV sigma at tt, -40 C, 1.71 V and vcm 0.85 V).
 
 ## Tools
 
 You need the `signoff` command, which judges every row of the specification. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
-You also need ngspice 45 with d_cosim, Verilator, Yosys, GNU make and g++, the sky130A kit under `$PDK_ROOT`,
-and Python 3 with pytest (which `.ci/run` installs).
+You also need ngspice 45 with d_cosim, Verilator, Yosys, Magic, netgen, KLayout, GNU make and g++, the sky130A kit
+under `$PDK_ROOT`, a Python 3 with the klayout module in `$PYTHON_EXE`, and Python 3 with pytest (which `.ci/run`
+installs).
 
 To run the typical conversion, which prints the codes at -40, 27 and 125 C:
 
     make convert
 
-To run the tests (the whole sign-off, then the project's own tests):
+To draw the comparator and the buffer into `build/layout/`:
+
+    make layout
+
+To run the tests (the whole sign-off of every configuration in `signoff/`, then the project's own tests):
 
     make test
 
@@ -107,23 +150,25 @@ The SAR logic (`rtl/sar_control.sv`) has the ports clk, rst_n, comp, trial[7:0],
 
 ## Run times
 
-The whole sign-off holds 414 simulations. The table gives each bench's count and the wall time of one run in the
-whole run above, eight at a time on eight cores.
+The converter's sign-off holds 494 simulations. The table gives each bench's count and the wall time of one run
+in the whole run above, eight at a time on eight cores, taken from the times its run folders were written.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| convert | 15 | 55 to 83 s |
-| supply_step | 5 | 117 to 137 s |
-| comparator_delay | 6 | 111 to 196 s |
-| dac_settling | 2 | 51 to 55 s |
-| buffer_stability | 5 | 11 to 12 s |
-| string_inl | 40 | 4 to 6 s |
-| bias_startup | 5 | 3 s |
-| pnp | 5 | 1 s |
-| comparator_noise | 10 | 1 to 2 s |
-| comparator_offset | 320 | 1 to 3 s |
+| comparator_delay | 6 | 135 to 241 s |
+| supply_step | 5 | 169 to 183 s |
+| convert | 15 | 81 to 106 s |
+| dac_settling | 2 | 63 to 66 s |
+| buffer_stability | 5 | 10 to 15 s |
+| buffer_offset | 40 | 7 to 11 s |
+| string_inl | 40 | 5 to 8 s |
+| bias_startup | 5 | 4 to 5 s |
+| comparator_offset | 320 | 1 to 4 s |
+| comparator_noise | 10 | 2 to 3 s |
+| pnp | 45 | 1 to 2 s |
 | comparator_headroom | 1 | under 1 s |
 
-One convert run simulates 24.5 us (a settling period and two conversions) with a 20 ns maximum step. At ss_cold,
-`signoff sim signoff/ullage.toml convert --corner ss_cold --at temp=-40` made three such runs side by side in 65 s
-wall and 176 s of CPU, about 59 s of CPU a run or 2.4 s a simulated microsecond.
+The two block configurations take under a minute together, most of it DRC. One convert run simulates 24.5 us (a
+settling period and two conversions) with a 20 ns maximum step. Before the blocks were drawn, three convert runs
+at ss_cold side by side took 65 s wall and 176 s of CPU, about 59 s of CPU a run or 2.4 s a simulated
+microsecond.
