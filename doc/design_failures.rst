@@ -159,8 +159,8 @@ Contacts fell 5 nm off their enclosure
    Cut rows are centred and snapped to the 5 nm grid. A guard ring whose corner sat on a 5 nm half step put
    two licons 0.165 um apart, and once both cells were drawn by one script, the resistor's mcon rows sat
    0.025 um inside metal 1 (met1.4), because floor() of a centre already on the grid fell one step short in
-   floating point. The buffer's rings are placed on a 10 nm grid, and a cut row now tries the nearest grid
-   point first. Both cells are clean in the kit's KLayout deck and in Magic's full rules.
+   floating point. A cut row now tries the nearest grid point first, which cleared both, so the rings need no
+   grid of their own. Both cells are clean in the kit's KLayout deck and in Magic's full rules.
 
 A whole-chain bench cannot judge a drawn block alone
    The comparator_delay and buffer_stability benches hold the bias, string and sensor as schematics, so a

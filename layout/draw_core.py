@@ -504,11 +504,6 @@ RING_MARGIN = 1.2
 ROW_GAP = 0.6
 
 
-def coarse(value):
-    """Snap to 10 nm."""
-    return round(value / 0.01) * 0.01
-
-
 def mim_cap(cell, x, y, w, l):
     """
     MIM capacitor with its capm corner at (x, y): met3 bottom plate, met4 top
@@ -655,9 +650,7 @@ def draw_ref_buffer(layout):
                pair_below, ["vref", "vtop", "tail"])
 
     # ring both nfet rows with substrate taps
-    # Keep the ring corners on a 10 nm grid, because cut_positions rounds each cut
-    # alone and a 5 nm offset leaves two licons 0.165 um apart at a corner.
-    p_ring = tuple(coarse(v) for v in (x0 - RING_MARGIN - 1.5, sinks.bottom - RING_MARGIN - 0.29,
+    p_ring = tuple(snap(v) for v in (x0 - RING_MARGIN - 1.5, sinks.bottom - RING_MARGIN - 0.29,
                                        sinks.right + RING_MARGIN + 0.29,
                                        pair.top + RING_MARGIN + 0.29))
     guard_ring(cell, "p", *p_ring)
@@ -667,13 +660,13 @@ def draw_ref_buffer(layout):
     left = (outputs + ["mirror"], ["VDD"] + ["stage1"] * 10 + ["mirror"])
     right = (["stage1"] + outputs[::-1], ["mirror"] + ["stage1"] * 10 + ["VDD"])
     load_below = ["mirror", "VDD", "vtop", "stage1"]
-    n_ring_bottom = coarse(p_ring[3] + 2.5)
+    n_ring_bottom = snap(p_ring[3] + 2.5)
     load_y = snap(n_ring_bottom + 0.29 + RING_MARGIN + height_below(load_below))
     loads = Row(cell, "pfet_01v8_lvt", x0, load_y, 2.0, 2.0, [left, right], load_below,
                 ["stage1", "VDD", "mirror"])
 
     # ring the pfet row with n-well taps
-    n_ring = tuple(coarse(v) for v in (p_ring[0], n_ring_bottom, loads.right + RING_MARGIN + 0.29,
+    n_ring = tuple(snap(v) for v in (p_ring[0], n_ring_bottom, loads.right + RING_MARGIN + 0.29,
                                        loads.top + RING_MARGIN + 0.29))
     guard_ring(cell, "n", *n_ring)
 

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "draw_core.py"
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 PORTS = {
     "comparator": {"VDD", "VSS", "pbias", "inp", "inn", "comp"},
     "ref_buffer": {"VDD", "VSS", "nbias", "vref", "vtop"},
@@ -18,9 +19,8 @@ PORTS = {
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    print("running:", python, SCRIPT, folder)
-    result = subprocess.run([python, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    print("running:", PYTHON, SCRIPT, folder)
+    result = subprocess.run([PYTHON, str(SCRIPT), str(folder)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 
@@ -39,8 +39,7 @@ def test_cell_is_alone_and_labelled(drawn, name):
         "            labels.add(shape.text_string)\n"
         "print(' '.join(sorted(labels)))\n"
     )
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    result = subprocess.run([python, "-c", script, str(drawn / f"{name}.gds")],
+    result = subprocess.run([PYTHON, "-c", script, str(drawn / f"{name}.gds")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     tops, labels = result.stdout.splitlines()

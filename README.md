@@ -84,7 +84,7 @@ and one row on a bench that holds the block alone on a copy of its bias leg and 
 | Cell | Area | Row on the block alone | Figure | Matching |
 |---|---|---|---|---|
 | comparator | 3062.5 um2 (41.16 x 74.40 um) | comparator_delay_alone, 300 ns | 156.9 ns at ss_cold, 0.85 V | pair in ABBA ABBA ABBA with dummies, the 20 tail and 10 gain-stage source units on one centroid, load and gain devices interleaved |
-| ref_buffer | 4386.8 um2 (125.89 x 34.84 um) | buffer_phase_margin_alone, 55 deg | 70.2 deg at ff_hot | pair in AABBBBAA with dummies, mirror load in the middle of the output row, dummies at every row's ends |
+| ref_buffer | 4387.4 um2 (125.89 x 34.85 um) | buffer_phase_margin_alone, 55 deg | 70.2 deg at ff_hot | pair in AABBBBAA with dummies, mirror load in the middle of the output row, dummies at every row's ends |
 
 `layout/plot_cells.py` draws the pictures below from the GDS files.
 
