@@ -70,6 +70,9 @@ end
 let error = abs(i(vprobe)/i(vlive)[length(i(vlive))-1] - 1)
 meas tran settle_s when error=0.01 cross=last
 let settle_us = settle_s*1e6
+
+* start-up for the datasheet
+wrdata startup.txt i(vprobe) i(vlive)
 let final_error = error[length(error)-1]
 if final_error > 0.01
   echo "ramped bias ends outside the 1% band"

@@ -65,6 +65,9 @@ meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at_crossover find loop_phase when loop_mag=1 fall=1
 meas ac gain_1k find loop_mag at=1k
 
+* loop gain for the datasheet
+wrdata loop_gain.txt loop_mag loop_phase
+
 let margin = 180 + phase_at_crossover
 if $live_flag = 0
   let margin = 0

@@ -156,29 +156,9 @@ let step_low = $wanted - v(vdac) - 25m
 let step_high = $wanted - v(vdac) + 25m
 set low = "$&step_low"
 set high = "$&step_high"
-alter vstep dc = $low
-op
-let low_state = v(comp) gt $half_level
-set low_flag = "$&low_state"
-alter vstep dc = $high
-op
-let high_state = v(comp) gt $half_level
-set high_flag = "$&high_state"
-let usable = $live_flag and $high_flag and not $low_flag
-set usable_flag = "$&usable"
-repeat 15
-  let middle_value = ($low + $high) / 2
-  set middle = "$&middle_value"
-  alter vstep dc = $middle
-  op
-  let above = v(comp) gt $half_level
-  if above
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy
-end
+* find the trip
+set trip_source = vstep
+.include $ROOT/benches/measure/trip_search.inc
 
 * step levels around the trip
 let trip = ($low + $high) / 2
@@ -196,13 +176,9 @@ alter vstep pwl = [ 0 $bs 1u $bs 1.005u $as 2u $as 2.005u $bs 3u $bs 3.005u $bl 
 save v(comp) v(VDD)
 tran 5n 7u
 
-* times from the middle of each edge to mid-supply
-meas tran small_rise when v(comp)=$half_level rise=1 td=1u
-meas tran small_fall when v(comp)=$half_level fall=1 td=2u
-meas tran recover_rise when v(comp)=$half_level rise=1 td=4u
-meas tran recover_fall when v(comp)=$half_level fall=1 td=6u
-let delay_ns = (max(small_rise - 1.0025u, small_fall - 2.0025u)) * 1e9
-let recovery_ns = (max(recover_rise - 4.0025u, recover_fall - 6.0025u)) * 1e9
+* delay and recovery
+.include $ROOT/benches/measure/delay.inc
+.include $ROOT/benches/measure/recovery.inc
 let inn_resistance_kohm = $inn_kohm
 let inn_from_sensor = $reach_flag
 if $usable_flag

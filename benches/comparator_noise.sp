@@ -30,32 +30,9 @@ set half_level = "$&half"
 set low = "$&bracket_low"
 set high = "$&bracket_high"
 
-* check that the bracket holds the trip
-alter vinp dc = $low
-op
-let low_state = v(comp) gt $half_level
-set low_flag = "$&low_state"
-alter vinp dc = $high
-op
-let high_state = v(comp) gt $half_level
-set high_flag = "$&high_state"
-let usable = $live_flag and $high_flag and not $low_flag
-set usable_flag = "$&usable"
-
-* bisect to the trip point
-repeat 15
-  let middle_value = ($low + $high) / 2
-  set middle = "$&middle_value"
-  alter vinp dc = $middle
-  op
-  let above = v(comp) gt $half_level
-  if above
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy
-end
+* find the trip
+set trip_source = vinp
+.include $ROOT/benches/measure/trip_search.inc
 
 * hold the input at the trip and check the output is between the rails
 alter vinp dc = $middle

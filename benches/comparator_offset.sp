@@ -28,34 +28,9 @@ set center = "$&v(inn)"
 set low = "$&bracket_low"
 set high = "$&bracket_high"
 
-* check that the bias is live and the bracket holds the trip
-alter vinp dc = $low
-op
-let low_state = v(comp) gt $half_level
-set low_flag = "$&low_state"
-alter vinp dc = $high
-op
-let high_state = v(comp) gt $half_level
-set high_flag = "$&high_state"
-let usable = $live_flag and $high_flag and not $low_flag
-set usable_flag = "$&usable"
-
-* bisect to 1.5 uV
-* A DC sweep is avoided because every point of it restarts with gmin stepping
-* under the sign-off's compatibility mode, which made a run take 40 s.
-repeat 15
-  let middle_value = ($low + $high) / 2
-  set middle = "$&middle_value"
-  alter vinp dc = $middle
-  op
-  let above = v(comp) gt $half_level
-  if above
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy
-end
+* find the trip
+set trip_source = vinp
+.include $ROOT/benches/measure/trip_search.inc
 
 * input-referred offset, inp minus inn at the trip
 if $usable_flag
