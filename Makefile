@@ -25,9 +25,25 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/draw_core.py build/layout
 
+# error and noise model, known answers
+.PHONY: model
+model:
+	python3 -m pytest -q tests/test_model.py
+
 # typical conversion, printing the codes
 convert: cosim
 	signoff sim signoff/ullage.toml convert --corner tt
+
+# SAR logic bench in Verilator and reset test in Icarus, in build/logic
+.PHONY: logic
+logic:
+	python3 benches/logic_bench.py
+	python3 benches/logic_reset.py
+
+# SAR logic through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 benches/logic_flow.py
 
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: cosim

@@ -70,7 +70,9 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - Moderate
      - The convert bench prints the analog and driver currents apart; the logic's share comes from the flow's
        power report.
-     - ``convert`` prints analog_ua and driver_ua. The flow's power report is pending with the logic flow.
+     - ``convert`` prints analog_ua and driver_ua. The ``logic_flow`` bench prints the routed logic's power
+       from the flow's power report at the slow Liberty (2.06 uW, 1.14 uA at 1.8 V, with OpenSTA's default
+       activity), which the datasheet adds to supply_current.
    * - R9
      - 32 whole-converter transients would pass the 30-minute aim of CI.
      - Moderate

@@ -1,5 +1,7 @@
 """SAR logic builds with the project's tools."""
 
+import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,3 +32,14 @@ def test_yosys_maps_sar_control_without_latches():
               "select -assert-none t:$dlatch t:$_DLATCH_*; stat")
     result = run(["yosys", "-q", "-p", script])
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_icarus_reset_test_prints_its_figure(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    print("running: python3 benches/logic_reset.py")
+    result = subprocess.run(["python3", "benches/logic_reset.py"], capture_output=True,
+                            text=True, cwd=ROOT, env=environment)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^unknown_outputs = \d+$", result.stdout, re.MULTILINE), result.stdout
