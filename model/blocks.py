@@ -1,0 +1,429 @@
+# Block simulations behind the model
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import spice_io
+
+ROOT = Path(__file__).resolve().parents[1]
+WINDOW_TEMPS_C = (-40.0, 40.0, 125.0)
+NOISE_TEMP_C = 125.0
+TRIP_BRACKET_V = 0.025
+TRIP_STEPS = 14
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vref: float
+    temp_c: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment():
+    keys = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise RuntimeError(f"not set: {', '.join(missing)}")
+    corner = Corner(os.environ["SIGNOFF_CORNER"],
+                    spice_io.parse_number(os.environ["SIGNOFF_VDD"]),
+                    spice_io.parse_number(os.environ["SIGNOFF_VREF"]),
+                    spice_io.parse_number(os.environ["SIGNOFF_TEMP"]),
+                    Path(os.environ["SIGNOFF_DIR"]),
+                    Path(os.environ["SIGNOFF_HEADER"]),
+                    Path(os.environ["SIGNOFF_NETLIST"]))
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise RuntimeError(f"missing {path}")
+    return corner
+
+
+def preamble(corner, title, mismatch=False):
+    lines = [title, f".include {corner.header}"]
+    # Turn the kit's mismatch on after the header, which turns it off. The
+    # header's fixed seed makes the draw repeat.
+    if mismatch:
+        lines.append(".param MC_MM_SWITCH=1")
+    lines.append(f".include {corner.netlist}")
+    return "\n".join(lines) + "\n"
+
+
+BIAS = """
+* supply and bias
+Vdd vdd 0 dc {vdd} ac 1
+Xbias vdd 0 pbias pcasc nbias pbias_comp ptat_bias
+
+* bias wiring, estimated
+Cw_pbias pbias 0 80f
+Cw_pbias_comp pbias_comp 0 40f
+Cw_pcasc pcasc 0 40f
+Cw_nbias nbias 0 80f
+"""
+
+REFERENCE = """
+* reference through its pin
+Vref_source vref_source 0 {vref}
+Rref_source vref_source vref 1k
+Cref_pin vref 0 0.5p
+Xbuffer vdd 0 nbias vref vtop ref_buffer
+Cw_vtop vtop 0 60f
+"""
+
+PARKED_STRING = """
+* string, tree parked at code 0
+Xdac vdd 0 vtop 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdac string_dac
+"""
+
+
+def at_temperatures(temps_c, body):
+    """Control lines that run body at each temperature, with {i} its index."""
+    return "\n".join(f"option temp={t:g}\n" + body.format(i=i) for i, t in enumerate(temps_c))
+
+
+def core_check(log, count):
+    """A dead bias core leaves its degeneration node near zero."""
+    core = np.array([spice_io.figure(log, f"core_{i}") for i in range(count)])
+    if np.any(core < 0.02):
+        raise spice_io.SimulationError(f"bias core is not live at points {np.flatnonzero(core < 0.02)}")
+
+
+# Sensor against temperature
+
+def sensor_sweep(corner, temps_c):
+    progress(f"sensor at {len(temps_c)} temperatures")
+    temps_c = np.asarray(temps_c, dtype=float)
+    body = """op
+let vbe_{i} = v(vbe)
+let core_{i} = v(xbias.degen)
+print vbe_{i} core_{i}"""
+    text = preamble(corner, "Sensor against temperature") + BIAS + f"""
+Xsensor vdd 0 pbias pcasc vbe vbe_sensor
+
+.control
+set num_threads=1
+{at_temperatures(temps_c, body)}
+.endc
+.end
+"""
+    log = spice_io.run_deck("sensor_sweep", corner.folder, text)
+    core_check(log, temps_c.size)
+    vbe = np.array([spice_io.figure(log, f"vbe_{i}") for i in range(temps_c.size)])
+    return temps_c, vbe
+
+
+# Window from the buffer and string
+
+def window_sweep(corner, temps_c=WINDOW_TEMPS_C):
+    progress(f"buffer and string at {len(temps_c)} temperatures")
+    temps_c = np.asarray(temps_c, dtype=float)
+    body = """op
+let top_{i} = v(xdac.tap0)
+let bottom_{i} = v(xdac.tap256)
+let buffer_offset_{i} = v(vtop) - v(vref)
+let core_{i} = v(xbias.degen)
+print top_{i} bottom_{i} buffer_offset_{i} core_{i}"""
+    text = preamble(corner, "Window from the buffer and string") + BIAS + REFERENCE + PARKED_STRING + f"""
+.control
+set num_threads=1
+{at_temperatures(temps_c, body)}
+.endc
+.end
+"""
+    log = spice_io.run_deck("window", corner.folder, text)
+    core_check(log, temps_c.size)
+    read = lambda name: np.array([spice_io.figure(log, f"{name}_{i}") for i in range(temps_c.size)])
+    return temps_c, read("top"), read("bottom"), read("buffer_offset")
+
+
+def string_draw(corner):
+    """Window taps of one mismatch draw of the string, fed from the reference."""
+    progress("string mismatch draw")
+    text = preamble(corner, "String mismatch draw", mismatch=True) + """
+* supply and string top
+Vdd vdd 0 {vdd}
+Vtop_source vtop_source 0 {vref}
+Rtop_source vtop_source vtop 1k
+""" + PARKED_STRING + """
+.control
+set num_threads=1
+op
+let k = 0
+while k le 256
+  let tap_$&k = v(xdac.tap$&k)
+  print tap_$&k
+  let k = k + 1
+end
+.endc
+.end
+"""
+    log = spice_io.run_deck("string_draw", corner.folder, text)
+    return np.array([spice_io.figure(log, f"tap_{k}") for k in range(257)])
+
+
+# Comparator trip and noise
+
+def comparator_trip(corner, vcm, temp_c, deck, noise=False):
+    """Systematic offset (vdac less vbe at the trip), and input noise if asked."""
+    progress(f"comparator trip at {vcm:.4f} V and {temp_c:g} C")
+    noise_lines = """
+* noise from 1 Hz to 10 MHz, referred to inp
+noise v(comp) vinp dec 20 1 10meg
+let noise_v_rms = inoise_total
+print noise_v_rms
+""" if noise else ""
+    text = preamble(corner, "Comparator trip") + BIAS + f"""
+* inputs at the sensor's level
+Vinn inn 0 {vcm:.6f}
+Vinp inp 0 dc {vcm:.6f} ac 1
+Xdut vdd 0 pbias_comp inp inn comp comparator
+Ccomp_load comp 0 5f
+
+.control
+set num_threads=1
+option temp={temp_c:g}
+
+* check the bias and bracket the trip
+* Vectors die with the plot of each op, so the search keeps its state in
+* shell variables.
+op
+let live_now = (v(vdd) - v(pbias_comp)) gt 0.3
+let half = v(vdd) / 2
+set live = "$&live_now"
+set half_level = "$&half"
+alter vinp dc = {vcm - TRIP_BRACKET_V:.6f}
+op
+let state = v(comp) gt $half_level
+set low_state = "$&state"
+alter vinp dc = {vcm + TRIP_BRACKET_V:.6f}
+op
+let state = v(comp) gt $half_level
+set high_state = "$&state"
+let usable = $live * $high_state * (1 - $low_state)
+print usable
+set low = {vcm - TRIP_BRACKET_V:.6f}
+set high = {vcm + TRIP_BRACKET_V:.6f}
+
+* bisect to the trip
+repeat {TRIP_STEPS}
+  let middle_value = ($low + $high) / 2
+  set middle = "$&middle_value"
+  alter vinp dc = $middle
+  op
+  let above = v(comp) gt $half_level
+  if above
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy
+end
+
+* hold the input at the trip
+let trip_value = ($low + $high) / 2
+set trip = "$&trip_value"
+alter vinp dc = $trip
+op
+let linear = (v(comp) gt 0.1 * v(vdd)) * (v(comp) lt 0.9 * v(vdd))
+let offset_v = $trip - {vcm:.6f}
+print linear offset_v
+{noise_lines}
+.endc
+.end
+"""
+    log = spice_io.run_deck(deck, corner.folder, text)
+    if spice_io.figure(log, "usable") != 1:
+        raise spice_io.SimulationError(f"{deck}: bias dead or the trip is not within the bracket")
+    offset = spice_io.figure(log, "offset_v")
+    if not noise:
+        return offset, None
+    if spice_io.figure(log, "linear") != 1:
+        raise spice_io.SimulationError(f"{deck}: output not between the rails at the trip")
+    return offset, spice_io.figure(log, "noise_v_rms")
+
+
+# Noise at the sensor and at vdac
+
+def sensor_noise(corner, temp_c=NOISE_TEMP_C):
+    progress(f"sensor noise at {temp_c:g} C")
+    text = preamble(corner, "Sensor noise") + BIAS + f"""
+Xsensor vdd 0 pbias pcasc vbe vbe_sensor
+
+.control
+set num_threads=1
+option temp={temp_c:g}
+op
+let core_0 = v(xbias.degen)
+print core_0
+noise v(vbe) vdd dec 20 1 10meg
+let noise_v_rms = onoise_total
+print noise_v_rms
+.endc
+.end
+"""
+    log = spice_io.run_deck("sensor_noise", corner.folder, text)
+    core_check(log, 1)
+    return spice_io.figure(log, "noise_v_rms")
+
+
+def vdac_noise(corner, code, temp_c=NOISE_TEMP_C):
+    """Noise at vdac from the buffer, string and mux into the comparator load."""
+    progress(f"vdac noise at code {code} and {temp_c:g} C")
+    trial = "\n".join(f"Vtrial{i} trial_source{i} 0 {corner.vdd if (code >> i) & 1 else 0}\n"
+                      f"Rtrial{i} trial_source{i} trial{i} 100" for i in range(8))
+    selects = " ".join(f"sel{i}" for i in range(8)) + " " + " ".join(f"sel_b{i}" for i in range(8))
+    text = preamble(corner, "vdac noise") + f".include {ROOT}/spice/select_drivers.spice\n" + BIAS + REFERENCE + f"""
+* sensor on the comparator's other input
+Xsensor vdd 0 pbias pcasc vbe vbe_sensor
+
+* trial code through the select drivers
+{trial}
+Xselect vdd 0 {" ".join(f"trial{i}" for i in range(8))} {selects} select_drivers
+Xdac vdd 0 vtop {selects} vdac string_dac
+
+* comparator load
+Xcomp vdd 0 pbias_comp vdac vbe comp comparator
+Ccomp_load comp 0 5f
+
+.control
+set num_threads=1
+option temp={temp_c:g}
+op
+let core_0 = v(xbias.degen)
+print core_0
+noise v(vdac) vdd dec 20 1 10meg
+let noise_v_rms = onoise_total
+print noise_v_rms
+.endc
+.end
+"""
+    log = spice_io.run_deck("vdac_noise", corner.folder, text)
+    core_check(log, 1)
+    return spice_io.figure(log, "noise_v_rms")
+
+
+# Whole converter, one conversion
+
+def code_from_levels(levels):
+    """Code from the levels of code0 to code7, which swing 0 to 1 V."""
+    if len(levels) != 8:
+        raise spice_io.SimulationError(f"expected 8 code bits, got {len(levels)}")
+    if any(0.1 < level < 0.9 for level in levels):
+        raise spice_io.SimulationError(f"code bits not settled: {levels}")
+    return sum(1 << i for i, level in enumerate(levels) if level > 0.5)
+
+
+def converter_code(corner, temp_c):
+    """Code and VBE of one conversion of the whole converter at temp_c."""
+    progress(f"whole converter at {temp_c:g} C, one conversion")
+    logic = (ROOT / "benches" / "sar_logic.inc").read_text().replace("$ROOT", str(ROOT))
+    if not (ROOT / "build" / "cosim" / "sar_cosim.so").is_file():
+        raise RuntimeError("build/cosim/sar_cosim.so is missing, run make cosim")
+    (corner.folder / "sar_logic.inc").write_text(logic)
+    bits = " ".join(f"code{i}" for i in range(8))
+    measures = "\n".join(f"meas tran bit_{i} find v(code{i}) at=14u" for i in range(8))
+    text = preamble(corner, "Whole converter, one conversion") + f"""
+.include {ROOT}/spice/thermal_monitor.spice
+
+* supplies, reference and clock
+* Reset holds the logic for the first 4.5 us, the settling period of the bias
+* and buffer after the operating point.
+Vdd vdd 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vref_source vref_source 0 {{vref}}
+Rref_source vref_source vref 1k
+Cref_pin vref 0 0.5p
+Vclk_source clk_source 0 PULSE(0 {{vdd}} 0.5u 5n 5n 495n 1u)
+Rclk_source clk_source clk 50
+Crst_source rst_n 0 1p
+Vrst_source rst_source 0 PWL(0 0 4.2u 0 4.21u {{vdd}})
+Rrst_source rst_source rst_n 50
+
+* converter
+Xdut vdd vddd 0 vref trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 comp
++ thermal_monitor
+Ccomp_load comp 0 5f
+
+* SAR logic
+.param logic_high={{vdd}}
+.include {corner.folder}/sar_logic.inc
+
+.control
+set num_threads=1
+option temp={temp_c:g}
+save xdut.vbe xdut.xdac.tap0 xdut.xdac.tap256 {bits} done
+tran 5n 14.2u 0 20n
+
+* code at the end of the conversion
+{measures}
+meas tran done_at when v(done)=0.5 rise=1
+meas tran top_tap avg v(xdut.xdac.tap0) from=4.5u to=13.5u
+meas tran bottom_tap avg v(xdut.xdac.tap256) from=4.5u to=13.5u
+meas tran vbe_conversion avg v(xdut.vbe) from=4.5u to=13.5u
+print {" ".join(f"bit_{i}" for i in range(8))}
+print done_at top_tap bottom_tap vbe_conversion
+.endc
+.end
+"""
+    log = spice_io.run_deck("converter", corner.folder, text)
+    code = code_from_levels([spice_io.figure(log, f"bit_{i}") for i in range(8)])
+    done_at = spice_io.figure(log, "done_at")
+    if not 13.5e-6 < done_at < 14e-6:
+        raise spice_io.SimulationError(f"done rose at {done_at * 1e6:.3f} us, not after edge 9")
+    return (code, spice_io.figure(log, "vbe_conversion"), spice_io.figure(log, "top_tap"),
+            spice_io.figure(log, "bottom_tap"))
+
+
+# Figures and data files
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_sensor_data(corner, temps_c, vbe, fit):
+    fitted = fit.vbe(temps_c)
+    spice_io.write_csv(corner.folder / "vbe_temperature.csv",
+                       ["temp_c", "vbe_simulated_mv", "vbe_fitted_mv", "residual_mv"],
+                       [(float(t), v * 1e3, f * 1e3, (v - f) * 1e3)
+                        for t, v, f in zip(temps_c, vbe, fitted)],
+                       [f"corner {corner.name}, VBE from a DC run of the bias and sensor at each temperature",
+                        f"fit VG0 {fit.vg0:.6f} V, VBE0 {fit.vbe0:.6f} V at {fit.reference_k} K, eta {fit.eta:.4f}"])
+
+
+def write_window_data(corner, temps_c, top, bottom, buffer_offset, inl):
+    spice_io.write_csv(corner.folder / "window.csv",
+                       ["temp_c", "top_mv", "bottom_mv", "buffer_offset_mv"],
+                       [(float(t), a * 1e3, b * 1e3, c * 1e3)
+                        for t, a, b, c in zip(temps_c, top, bottom, buffer_offset)],
+                       [f"corner {corner.name}, V(0) and V(256) from a DC run of the buffer and string"])
+    spice_io.write_csv(corner.folder / "string_inl.csv", ["tap", "inl_lsb"],
+                       [(k, float(value)) for k, value in enumerate(inl)],
+                       [f"corner {corner.name}, end-fit INL of one mismatch draw of the string"])
+
+
+def emit_fit(fit, temp_c):
+    emit("vg0_v", fit.vg0)
+    emit("eta", fit.eta)
+    emit("slope_mv_per_c", float(fit.slope_mv_per_c(temp_c)))
+    emit("fit_residual_worst_mv", fit.residual_worst_mv)
+    emit("fit_residual_rms_mv", fit.residual_rms_mv)
+
+
+def run(main):
+    """Run a bench's main and exit non-zero on any failure."""
+    try:
+        main()
+    except Exception as error:
+        print(f"model: failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
