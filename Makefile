@@ -45,6 +45,13 @@ logic:
 flow:
 	python3 benches/logic_flow.py
 
+# datasheet curves from the run folders of a whole sign-off run (RUN=build/...)
+RUN ?= build/signoff/ullage
+.PHONY: datasheet
+datasheet:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plot_datasheet.py $(RUN) --out doc
+
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: cosim
 	signoff run crossings/crossings.toml -j 3 --out build/crossings

@@ -171,3 +171,18 @@ A whole-chain bench cannot judge a drawn block alone
    vtop, buffer_alone gave 52.0 deg at ff_hot, because the whole capacitance then sits on the output. A
    ladder of 16 sections with the same totals gave 70.2 to 78.0 deg over tt, ss_cold and ff_hot, within
    1 deg of the whole-chain bench on the same extracted buffer.
+
+Model
+-----
+
+Clipped codes agreed whatever the model said
+   A first model_agreement run on a sensor that sat at the supply gave an error of 0 LSB, because both the
+   model's code and the transistors' code clipped at 0. The bench now refuses a run where either level lies
+   outside the window, so a clipped pair is an error and not a match.
+
+Two-point trim alone was better than the review expected
+   Design review R10 expected two-point trim alone to exceed 2 C on the sensor's curve. On the VBE curve of the
+   typical corner it gives 1.92 C worst in the pytest case, while ``model_accuracy`` gives 1.77 C at tt and
+   2.07 C at ss_cold in the run that the README names, so where it lands depends on the corner and on where the
+   trim codes fall. The pytest case that asserts more than 2 C stays in as an expected failure and is listed in
+   ``signoff/pending``. The corrected error, 0.905 C on the same curve, meets the case's 1.3 C bound.

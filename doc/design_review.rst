@@ -64,7 +64,10 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - 100 fF on vdac gives 0.234 mV of kT/C noise at 125 C and puts the reading-noise row at its limit.
      - Moderate
      - At least 140 fF on vdac, comparator noise designed to 0.3 mV.
-     - Not built yet: the .noise run at vdac feeds the model, which is pending.
+     - ``model_accuracy`` runs .noise at vdac with the buffer, string, mux, select drivers and the
+       comparator load at 125 C and prints noise_vdac_mv (0.127 mV at tt in the run that the README
+       names), which it sums with the sensor's and the comparator's into noise_c_rms (stretch row
+       reading_noise, 0.106 C at most).
    * - R8
      - The logic runs in d_cosim and draws no simulated current, so supply_current misses it.
      - Moderate
@@ -83,7 +86,11 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - Two-point trim alone leaves 2.2 to 4.8 C against the 2 C stretch row.
      - Moderate
      - A fixed second-order correction, trim near -15 C and 95 C, a centred quantiser.
-     - Not built yet: the model and its tests are pending.
+     - ``model_accuracy`` prints error_c at every corner (stretch row trimmed_inaccuracy, 1.18 C at most)
+       and error_c_uncorrected, trim alone (1.77 C at tt, 2.07 C at ss_cold). The pytest case in
+       tests/test_model.py that expects trim alone to exceed 2 C on the typical corner's curve gives
+       1.92 C and is a listed miss in signoff/pending; the corrected error on that curve, 0.905 C, meets
+       its 1.3 C bound.
    * - R11
      - A narrow string unit varies by 2.9% and gives up to 0.56 LSB of INL.
      - Moderate

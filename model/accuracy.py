@@ -15,15 +15,8 @@ def main():
     corner = blocks.corner_from_environment()
     blocks.progress(f"corner {corner.name}")
 
-    # fit the sensor
-    temps, vbe = blocks.sensor_sweep(corner, SWEEP_TEMPS_C)
-    fit = model.fit_vbe(temps, vbe)
-    blocks.write_sensor_data(corner, temps, vbe, fit)
-
-    # window and string
-    window_temps, top, bottom, buffer_offset = blocks.window_sweep(corner)
-    inl = model.drawn_inl(blocks.string_draw(corner))
-    blocks.write_window_data(corner, window_temps, top, bottom, buffer_offset, inl)
+    # fit the sensor, then the window and string
+    fit, window_temps, top, bottom, buffer_offset, inl = blocks.fit_corner(corner, SWEEP_TEMPS_C)
 
     # comparator offset along the window, noise at the hot end
     offsets = []

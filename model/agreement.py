@@ -25,15 +25,8 @@ def main():
         raise RuntimeError(f"held temperature {held} C is one of the fit's")
     blocks.progress(f"corner {corner.name}, held at {held:g} C")
 
-    # fit the sensor
-    temps, vbe = blocks.sensor_sweep(corner, FIT_TEMPS_C)
-    fit = model.fit_vbe(temps, vbe)
-    blocks.write_sensor_data(corner, temps, vbe, fit)
-
-    # window and string
-    window_temps, top, bottom, buffer_offset = blocks.window_sweep(corner)
-    inl = model.drawn_inl(blocks.string_draw(corner))
-    blocks.write_window_data(corner, window_temps, top, bottom, buffer_offset, inl)
+    # fit the sensor, then the window and string
+    fit, window_temps, top, bottom, _, inl = blocks.fit_corner(corner, FIT_TEMPS_C)
 
     # comparator offset at the model's level
     model_vbe = float(fit.vbe(held))

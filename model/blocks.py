@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import spice_io
+import thermal_model as model
 
 ROOT = Path(__file__).resolve().parents[1]
 WINDOW_TEMPS_C = (-40.0, 40.0, 125.0)
@@ -255,26 +256,32 @@ print linear offset_v
 
 # Noise at the sensor and at vdac
 
-def sensor_noise(corner, temp_c=NOISE_TEMP_C):
-    progress(f"sensor noise at {temp_c:g} C")
-    text = preamble(corner, "Sensor noise") + BIAS + f"""
-Xsensor vdd 0 pbias pcasc vbe vbe_sensor
-
+def noise_run(name, corner, circuit, node, temp_c):
+    """Output noise at node from 1 Hz to 10 MHz, with the bias core checked to be running."""
+    text = circuit + f"""
 .control
 set num_threads=1
 option temp={temp_c:g}
 op
 let core_0 = v(xbias.degen)
 print core_0
-noise v(vbe) vdd dec 20 1 10meg
+noise v({node}) vdd dec 20 1 10meg
 let noise_v_rms = onoise_total
 print noise_v_rms
 .endc
 .end
 """
-    log = spice_io.run_deck("sensor_noise", corner.folder, text)
+    log = spice_io.run_deck(name, corner.folder, text)
     core_check(log, 1)
     return spice_io.figure(log, "noise_v_rms")
+
+
+def sensor_noise(corner, temp_c=NOISE_TEMP_C):
+    progress(f"sensor noise at {temp_c:g} C")
+    text = preamble(corner, "Sensor noise") + BIAS + """
+Xsensor vdd 0 pbias pcasc vbe vbe_sensor
+"""
+    return noise_run("sensor_noise", corner, text, "vbe", temp_c)
 
 
 def vdac_noise(corner, code, temp_c=NOISE_TEMP_C):
@@ -295,22 +302,8 @@ Xdac vdd 0 vtop {selects} vdac string_dac
 * comparator load
 Xcomp vdd 0 pbias_comp vdac vbe comp comparator
 Ccomp_load comp 0 5f
-
-.control
-set num_threads=1
-option temp={temp_c:g}
-op
-let core_0 = v(xbias.degen)
-print core_0
-noise v(vdac) vdd dec 20 1 10meg
-let noise_v_rms = onoise_total
-print noise_v_rms
-.endc
-.end
 """
-    log = spice_io.run_deck("vdac_noise", corner.folder, text)
-    core_check(log, 1)
-    return spice_io.figure(log, "noise_v_rms")
+    return noise_run("vdac_noise", corner, text, "vdac", temp_c)
 
 
 # Whole converter, one conversion
@@ -383,6 +376,19 @@ print done_at top_tap bottom_tap vbe_conversion
         raise spice_io.SimulationError(f"done rose at {done_at * 1e6:.3f} us, not after edge 9")
     return (code, spice_io.figure(log, "vbe_conversion"), spice_io.figure(log, "top_tap"),
             spice_io.figure(log, "bottom_tap"))
+
+
+# Sensor fit, window and string at one corner
+
+def fit_corner(corner, sensor_temps_c):
+    """The model's sensor fit, window and string INL at one corner, each written to the run folder."""
+    temps, vbe = sensor_sweep(corner, sensor_temps_c)
+    fit = model.fit_vbe(temps, vbe)
+    write_sensor_data(corner, temps, vbe, fit)
+    window_temps, top, bottom, buffer_offset = window_sweep(corner)
+    inl = model.drawn_inl(string_draw(corner))
+    write_window_data(corner, window_temps, top, bottom, buffer_offset, inl)
+    return fit, window_temps, top, bottom, buffer_offset, inl
 
 
 # Figures and data files

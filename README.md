@@ -32,12 +32,12 @@ wire loads.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8` on 2026-12-25 (11 min
-34 s wall on eight cores), simulated in ngspice with the comparator and the reference buffer extracted from their
-layouts (Magic, capacitance only), the bias, sensor, string and select drivers on their schematics, and the SAR
-logic in d_cosim. The run ended SIGNOFF OPEN, and every item that failed in it is on the pending list. signoff
-words a row as "met on the schematic" whenever any block of its bench is a schematic, so the last column says
-which drawn blocks each figure used.
+Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8 --out build/lead/full4`
+on 2026-12-25 (13 min 27 s wall on eight cores), simulated in ngspice with the comparator and the reference
+buffer extracted from their layouts (Magic, capacitance only), the bias, sensor, string and select drivers on
+their schematics, and the SAR logic in d_cosim. The run ended SIGNOFF PASS, with every row met and the three
+planted faults caught. signoff words a row as "met on the schematic" whenever any block of its bench is a
+schematic, so the last column says which drawn blocks each figure used.
 
 | Row | Limit | Worst figure | Where | Drawn blocks in the run |
 |---|---|---|---|---|
@@ -55,23 +55,51 @@ which drawn blocks each figure used.
 | bias_startup_off | 0.1 uA | 7e-5 uA (injection devices alone) | ff_hot | both |
 | supply_step | 1 LSB | 0 LSB (107 before, 107, 107, 107 after at tt) | every corner | both |
 | supply_current | 180 uA | 114.2 uA (logic not counted) | tt, 125 C, 1.89 V | both |
+| model_agreement | 1 LSB | 0 LSB (codes 56 to 189) | every corner at -20, 45, 100 C | both |
+| trimmed_inaccuracy (stretch) | 2 C | 1.18 C (model) | ff_hot | none (model from block schematics) |
+| reading_noise (stretch) | 0.3 C rms | 0.106 C rms (model, estimate from .noise) | ss_cold | none (model from block schematics) |
+| logic_bench_failures | 0 | 0 | RTL, Verilator | |
+| logic_bench_conversions | 256 | 275, every code at least once | RTL, Verilator | |
+| logic_reset_unknown | 0 | 0 | RTL, Icarus | |
+| logic_route_violations | 0 | 0 | stock OpenROAD flow, sky130hd | |
+| logic_setup_slack | 0 ns | 18.25 ns | worst of the slow and fast Liberty, 5% derate | |
+| logic_hold_slack | 0 ns | 0.23 ns | worst of the slow and fast Liberty, 5% derate | |
 | pnp_cold_margin | 0 mV | 28.1 mV | ss_cold | none |
 | pnp_hot_margin | 0 mV | 29.9 mV | ff_hot | none |
 | comparator_tail_headroom | 0 mV | 222 mV | ss_cold | comparator |
 | dac_settling | 400 ns | 228 ns | ss_hot | both |
-| vbe_return | 400 ns | 118.8 ns (largest kick 86.6 mV at ff_hot) | ss_cold | both |
+| vbe_return | 400 ns | 118.8 ns | ss_cold | both |
 | string_inl | 0.2 LSB | 0.119 LSB (40 samples) | tt | none |
 | buffer_offset_sigma | 2.9 mV | 2.31 mV (40 samples) | tt | both |
 | vbe_cold_sigma | 3.0 mV | 2.18 mV (40 samples) | tt, -40 C | none |
 | vbe_hot_sigma | 3.3 mV | 2.39 mV (40 samples) | tt, 125 C | none |
 
 The convert bench prints the analog and select-driver currents apart. At tt, 125 C and 1.89 V they are 113.9 uA
-and 0.35 uA. The SAR logic runs in d_cosim and draws no simulated current, so its share is not in supply_current
-yet. The bounds of the three mismatch rows come from the kit's mismatch coefficients (each row's reason gives the
-sum), not from the simulated figures.
+and 0.35 uA. The SAR logic runs in d_cosim and draws no simulated current, so its share is not in
+supply_current. The flow's power report for the routed logic at the slow Liberty gives 2.06 uW at 1 MHz with
+OpenSTA's default activity, 1.14 uA at 1.8 V (`logic_flow` in the same run); this is from the report, not from a
+simulation, and with it the macro draws 115.4 uA at most. The bounds of the three mismatch rows come from the
+kit's mismatch coefficients (each row's reason gives the sum), not from the simulated figures.
 
-The model, the logic bench, the reset test and the logic flow are not built yet, so the rows model_agreement and
-logic_* are not measured and stand on the pending list with every other open item. CI prints that list.
+The model (`model/`) fits VBE against temperature at each corner from the sensor simulated there, takes the
+window, the string's INL, the offsets and the noise from block simulations at the same corner, and applies
+two-point trim at -15 and 95 C with the fixed curvature correction of design review R10. `model_agreement`
+checks it against the whole converter on transistors at -20, 45 and 100 C, which neither the fit nor the trim
+uses. Trim alone leaves 1.77 C at tt and 2.07 C at ss_cold; the correction brings these to 0.75 and 1.05 C.
+
+Three planted faults run with the converter's sign-off, each a patch applied to a copy whose first lines say
+that it is a deliberate test bug, and each was caught in the run above: `small_sensor` (a small PNP in the
+sensing pair, refused by pnp_cold_margin), `narrow_sensor_mirror` (the sensor's mirror unit 1 um wide rather than
+4 um, which moves and bends the model's VBE and is refused by pnp_hot_margin) and `logic_bit_index` (the SAR's
+bit index counted from 7, refused by logic_bench_failures).
+
+`doc/datasheet.rst` is the user guide, with the electrical characteristics over the corners and the main
+curves, drawn by `doc/plot_datasheet.py` from the run folders of the run above (`make datasheet
+RUN=build/lead/full4`).
+
+The one listed miss is a pytest case of the model: design review R10 expected two-point trim alone to exceed 2 C
+on the typical corner's VBE curve, and it gives 1.92 C there. It stays in as an expected failure and is on
+`signoff/pending`, which CI prints.
 
 ## Drawn core
 
@@ -104,9 +132,10 @@ comparator_offset at 300 samples (2.125 mV sigma at tt, -40 C, 1.71 V and vcm 0.
 
 You need the `signoff` command, which judges every row of the specification. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
-You also need ngspice 45 with d_cosim, Verilator, Yosys, Magic, netgen, KLayout, GNU make and g++, the sky130A kit
-under `$PDK_ROOT`, a Python 3 with the klayout module in `$PYTHON_EXE`, and Python 3 with pytest (which `.ci/run`
-installs).
+You also need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME` (default `/opt/orfs/flow`), Magic, netgen, KLayout, GNU make and g++, the sky130A kit under
+`$PDK_ROOT`, a Python 3 with the klayout module in `$PYTHON_EXE`, and Python 3 with pytest, numpy and, for the
+datasheet's plots, matplotlib (which `.ci/run` installs).
 
 To run the typical conversion, which prints the codes at -40, 27 and 125 C:
 
@@ -115,6 +144,15 @@ To run the typical conversion, which prints the codes at -40, 27 and 125 C:
 To draw the comparator and the buffer into `build/layout/`:
 
     make layout
+
+To run the SAR logic's bench and reset test, and the logic through the stock OpenROAD flow:
+
+    make logic
+    make flow
+
+To redraw the datasheet's curves from a whole sign-off run:
+
+    make datasheet RUN=build/signoff/ullage
 
 To run the tests (the whole sign-off of every configuration in `signoff/`, then the project's own tests):
 
@@ -150,24 +188,30 @@ The SAR logic (`rtl/sar_control.sv`) has the ports clk, rst_n, comp, trial[7:0],
 
 ## Run times
 
-The converter's sign-off holds 494 simulations. The table gives each bench's count and the wall time of one run
-in the whole run above, eight at a time on eight cores, taken from the times its run folders were written.
+The converter's sign-off holds 517 runs. The table gives each bench's count and the wall time of one run in the
+whole run above, eight at a time on eight cores, taken from the times the files of its run folder were written.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| comparator_delay | 6 | 135 to 241 s |
-| supply_step | 5 | 169 to 183 s |
-| convert | 15 | 81 to 106 s |
-| dac_settling | 2 | 63 to 66 s |
-| buffer_stability | 5 | 10 to 15 s |
-| buffer_offset | 40 | 7 to 11 s |
-| string_inl | 40 | 5 to 8 s |
-| bias_startup | 5 | 4 to 5 s |
-| comparator_offset | 320 | 1 to 4 s |
-| comparator_noise | 10 | 2 to 3 s |
-| pnp | 45 | 1 to 2 s |
+| comparator_delay | 6 | 133 to 219 s |
+| supply_step | 5 | 166 to 177 s |
+| convert | 15 | 80 to 110 s |
+| model_agreement | 15 | 66 to 76 s |
+| dac_settling | 2 | 71 to 75 s |
+| logic_flow | 1 | 67 s |
+| model_accuracy | 5 | 32 to 39 s |
+| buffer_stability | 5 | 11 to 16 s |
+| buffer_offset | 40 | 5 to 9 s |
+| logic_bench | 1 | 7 s |
+| string_inl | 40 | 3 to 5 s |
+| bias_startup | 5 | 3 to 4 s |
+| comparator_offset | 320 | 1 to 3 s |
+| comparator_noise | 10 | 1 to 2 s |
+| pnp | 45 | 1 s |
 | comparator_headroom | 1 | under 1 s |
+| logic_reset | 1 | under 1 s |
 
+The three planted faults take 13 s after the rows.
 The two block configurations take under a minute together, most of it DRC. One convert run simulates 24.5 us (a
 settling period and two conversions) with a 20 ns maximum step. Before the blocks were drawn, three convert runs
 at ss_cold side by side took 65 s wall and 176 s of CPU, about 59 s of CPU a run or 2.4 s a simulated
