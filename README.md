@@ -134,8 +134,8 @@ You need the `signoff` command, which judges every row of the specification. Onl
 means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 You also need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
 `$FLOW_HOME` (default `/opt/orfs/flow`), Magic, netgen, KLayout, GNU make and g++, the sky130A kit under
-`$PDK_ROOT`, a Python 3 with the klayout module in `$PYTHON_EXE`, and Python 3 with pytest, numpy and, for the
-datasheet's plots, matplotlib (which `.ci/run` installs).
+`$PDK_ROOT`, a Python 3 with the klayout module in `$PYTHON_EXE`, and Python 3 with pytest and numpy (which
+`.ci/run` installs) and, for the datasheet's plots, matplotlib (which `make datasheet` installs).
 
 To run the typical conversion, which prints the codes at -40, 27 and 125 C:
 
