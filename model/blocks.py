@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 WINDOW_TEMPS_C = (-40.0, 40.0, 125.0)
 NOISE_TEMP_C = 125.0
 TRIP_BRACKET_V = 0.025
-TRIP_STEPS = 14
 
 
 def progress(message):
@@ -88,11 +87,6 @@ Xdac vdd 0 vtop 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdac string_dac
 """
 
 
-def at_temperatures(temps_c, body):
-    """Control lines that run body at each temperature, with {i} its index."""
-    return "\n".join(f"option temp={t:g}\n" + body.format(i=i) for i, t in enumerate(temps_c))
-
-
 def core_check(log, count):
     """A dead bias core leaves its degeneration node near zero."""
     core = np.array([spice_io.figure(log, f"core_{i}") for i in range(count)])
@@ -100,52 +94,50 @@ def core_check(log, count):
         raise spice_io.SimulationError(f"bias core is not live at points {np.flatnonzero(core < 0.02)}")
 
 
-# Sensor against temperature
+# Operating points against temperature
 
-def sensor_sweep(corner, temps_c):
-    progress(f"sensor at {len(temps_c)} temperatures")
+def temperature_sweep(corner, deck, circuit, temps_c, measures):
+    """Each named expression of measures at the operating point of each
+    temperature, with the bias core checked to be live at each."""
     temps_c = np.asarray(temps_c, dtype=float)
-    body = """op
-let vbe_{i} = v(vbe)
-let core_{i} = v(xbias.degen)
-print vbe_{i} core_{i}"""
-    text = preamble(corner, "Sensor against temperature") + BIAS + f"""
-Xsensor vdd 0 pbias pcasc vbe vbe_sensor
-
+    lines = []
+    for i, temp_c in enumerate(temps_c):
+        lines += [f"option temp={temp_c:g}", "op"]
+        lines += [f"let {name}_{i} = {expression}" for name, expression in measures.items()]
+        lines += [f"let core_{i} = v(xbias.degen)",
+                  "print " + " ".join(f"{name}_{i}" for name in [*measures, "core"])]
+    text = circuit + """
 .control
 set num_threads=1
-{at_temperatures(temps_c, body)}
+""" + "\n".join(lines) + """
 .endc
 .end
 """
-    log = spice_io.run_deck("sensor_sweep", corner.folder, text)
+    log = spice_io.run_deck(deck, corner.folder, text)
     core_check(log, temps_c.size)
-    vbe = np.array([spice_io.figure(log, f"vbe_{i}") for i in range(temps_c.size)])
-    return temps_c, vbe
+    return {name: np.array([spice_io.figure(log, f"{name}_{i}") for i in range(temps_c.size)])
+            for name in measures}
+
+
+def sensor_sweep(corner, temps_c):
+    progress(f"sensor at {len(temps_c)} temperatures")
+    text = preamble(corner, "Sensor against temperature") + BIAS + """
+Xsensor vdd 0 pbias pcasc vbe vbe_sensor
+"""
+    values = temperature_sweep(corner, "sensor_sweep", text, temps_c, {"vbe": "v(vbe)"})
+    return np.asarray(temps_c, dtype=float), values["vbe"]
 
 
 # Window from the buffer and string
 
 def window_sweep(corner, temps_c=WINDOW_TEMPS_C):
     progress(f"buffer and string at {len(temps_c)} temperatures")
-    temps_c = np.asarray(temps_c, dtype=float)
-    body = """op
-let top_{i} = v(xdac.tap0)
-let bottom_{i} = v(xdac.tap256)
-let buffer_offset_{i} = v(vtop) - v(vref)
-let core_{i} = v(xbias.degen)
-print top_{i} bottom_{i} buffer_offset_{i} core_{i}"""
-    text = preamble(corner, "Window from the buffer and string") + BIAS + REFERENCE + PARKED_STRING + f"""
-.control
-set num_threads=1
-{at_temperatures(temps_c, body)}
-.endc
-.end
-"""
-    log = spice_io.run_deck("window", corner.folder, text)
-    core_check(log, temps_c.size)
-    read = lambda name: np.array([spice_io.figure(log, f"{name}_{i}") for i in range(temps_c.size)])
-    return temps_c, read("top"), read("bottom"), read("buffer_offset")
+    text = preamble(corner, "Window from the buffer and string") + BIAS + REFERENCE + PARKED_STRING
+    values = temperature_sweep(corner, "window", text, temps_c,
+                               {"top": "v(xdac.tap0)", "bottom": "v(xdac.tap256)",
+                                "buffer_offset": "v(vtop) - v(vref)"})
+    return (np.asarray(temps_c, dtype=float), values["top"], values["bottom"],
+            values["buffer_offset"])
 
 
 def string_draw(corner):
@@ -195,50 +187,26 @@ Ccomp_load comp 0 5f
 set num_threads=1
 option temp={temp_c:g}
 
-* check the bias and bracket the trip
-* Vectors die with the plot of each op, so the search keeps its state in
-* shell variables.
+* check the bias, then find the trip with the benches' own search
 op
-let live_now = (v(vdd) - v(pbias_comp)) gt 0.3
+let live = (v(vdd) - v(pbias_comp)) gt 0.3
 let half = v(vdd) / 2
-set live = "$&live_now"
+set live_flag = "$&live"
 set half_level = "$&half"
-alter vinp dc = {vcm - TRIP_BRACKET_V:.6f}
-op
-let state = v(comp) gt $half_level
-set low_state = "$&state"
-alter vinp dc = {vcm + TRIP_BRACKET_V:.6f}
-op
-let state = v(comp) gt $half_level
-set high_state = "$&state"
-let usable = $live * $high_state * (1 - $low_state)
-print usable
 set low = {vcm - TRIP_BRACKET_V:.6f}
 set high = {vcm + TRIP_BRACKET_V:.6f}
-
-* bisect to the trip
-repeat {TRIP_STEPS}
-  let middle_value = ($low + $high) / 2
-  set middle = "$&middle_value"
-  alter vinp dc = $middle
-  op
-  let above = v(comp) gt $half_level
-  if above
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy
-end
+set trip_source = vinp
+.include {ROOT}/benches/measure/trip_search.inc
 
 * hold the input at the trip
 let trip_value = ($low + $high) / 2
 set trip = "$&trip_value"
 alter vinp dc = $trip
 op
+let usable = $usable_flag
 let linear = (v(comp) gt 0.1 * v(vdd)) * (v(comp) lt 0.9 * v(vdd))
 let offset_v = $trip - {vcm:.6f}
-print linear offset_v
+print usable linear offset_v
 {noise_lines}
 .endc
 .end
