@@ -127,9 +127,9 @@ must be near -15 and 95 C, where the correction was fitted.
 Electrical characteristics
 --------------------------
 
-The figures are from the sign-off run ``signoff run signoff/ullage.toml -j 8 --out build/lead/full4`` on
-2026-12-25 (13 min 27 s wall on eight cores, SIGNOFF PASS), which simulates the comparator and the reference buffer as extracted from their layouts and the bias,
-sensor, string and select drivers as schematics. Typical is the tt corner at 1.8 V and 27 C unless the row says
+The figures are from the sign-off run ``signoff run signoff/ullage.toml -j 8`` on 2026-12-25 (13 min 27 s wall on
+eight cores, SIGNOFF PASS, output kept in ``build/runs/full4``), which simulates the comparator and the reference
+buffer as extracted from their layouts and the bias, sensor, string and select drivers as schematics. Typical is the tt corner at 1.8 V and 27 C unless the row says
 otherwise. Minimum and maximum are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) and the row's
 temperatures and supplies.
 

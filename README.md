@@ -32,8 +32,8 @@ wire loads.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8 --out build/lead/full4`
-on 2026-12-25 (13 min 27 s wall on eight cores), simulated in ngspice with the comparator and the reference
+Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8` on 2026-12-25 (13 min
+27 s wall on eight cores, output kept in `build/runs/full4`), simulated in ngspice with the comparator and the reference
 buffer extracted from their layouts (Magic, capacitance only), the bias, sensor, string and select drivers on
 their schematics, and the SAR logic in d_cosim. The run ended SIGNOFF PASS, with every row met and the three
 planted faults caught. signoff words a row as "met on the schematic" whenever any block of its bench is a
@@ -95,7 +95,7 @@ bit index counted from 7, refused by logic_bench_failures).
 
 `doc/datasheet.rst` is the user guide, with the electrical characteristics over the corners and the main
 curves, drawn by `doc/plot_datasheet.py` from the run folders of the run above (`make datasheet
-RUN=build/lead/full4`).
+RUN=build/runs/full4`).
 
 The one listed miss is a pytest case of the model: design review R10 expected two-point trim alone to exceed 2 C
 on the typical corner's VBE curve, and it gives 1.92 C there. It stays in as an expected failure and is on
