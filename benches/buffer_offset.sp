@@ -35,13 +35,13 @@ Rvbe_source vbe_source vbe 20k
 
 .control
 set num_threads=1
-save vtop vref nbias xbias.degen xbuffer.tail
+save vdd vtop vref nbias xbias.degen xbuffer.tail
 
 * operating point
 op
 let offset_mv = (v(vtop) - v(vref)) * 1e3
 let core_mv = v(xbias.degen) * 1e3
-let tail_mv = v(xbuffer.tail) * 1e3
+let tail_mv = (v(vdd) - v(xbuffer.tail)) * 1e3
 echo "core_mv = $&core_mv"
 echo "tail_mv = $&tail_mv"
 

@@ -41,13 +41,13 @@ Rvbe_source vbe_source vbe 20k
 
 .control
 set num_threads=1
-save vtop vref xbuffer.tail
+save vdd vtop vref xbuffer.tail
 
 * check that the bias found its live state
 op
 let follow_mv = abs(v(vtop) - v(vref)) * 1e3
 let live = follow_mv lt 5
-let tail_mv = v(xbuffer.tail) * 1e3
+let tail_mv = (v(vdd) - v(xbuffer.tail)) * 1e3
 set follow_text = "$&follow_mv"
 set tail_text = "$&tail_mv"
 set live_flag = "$&live"

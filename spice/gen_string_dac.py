@@ -19,16 +19,31 @@ UNIT_LENGTH = 2.45
 STRIPS = 3
 
 # tree, one entry per level from the string (bit 0) to vdac (bit 7)
-# Every internal node hangs on the string through an on gate, so the 496
-# gates of levels 0 to 4 stay at the smallest width that has a model, which
-# keeps the string's slowest mode short. The 14 gates of levels 5 to 7 are
-# 1 um wide for the top of the window at ss_cold, where the PMOS is nearly off.
-NMOS_WIDTH = [0.42, 0.42, 0.42, 0.42, 0.42, 1.0, 1.0, 1.0]
-PMOS_WIDTH = [0.42, 0.42, 0.42, 0.42, 0.42, 1.0, 1.0, 1.0]
+# The comparator's pair couples its VDD well into both inputs, so vdac's
+# source resistance must stay near the sensor's (about 30 kohm) over the whole
+# window, or the ripple it picks up no longer cancels. At the top of the window
+# at ss_cold both gates are weak, and with the smallest gates vdac took the
+# well's ripple at -25 dB against vbe's -35 dB. Twice the NMOS and four times
+# the PMOS width hold the two within 3 dB from top to bottom. The 14 gates of
+# levels 5 to 7 are wider again, since they are few and load only the tree's
+# upper nodes.
+NMOS_WIDTH = [0.84, 0.84, 0.84, 0.84, 0.84, 2.0, 2.0, 2.0]
+PMOS_WIDTH = [1.68, 1.68, 1.68, 1.68, 1.68, 4.0, 4.0, 4.0]
 
 # shortest lengths with a model: 0.15 um for nfet_01v8_lvt, 0.35 um for pfet_01v8_lvt
 NMOS_LENGTH = 0.15
 PMOS_LENGTH = 0.35
+
+# PMOS wells on vtop
+# With the wells on VDD, about 205 fF of junction carried supply ripple into the
+# taps. Every tap is at or below V(0), so the junctions stay reverse-biased on
+# vtop. The wells' own junction to the substrate then loads vtop: one strip a
+# row of 32 taps for levels 0 to 4 and one for levels 5 to 7, at the kit's
+# n-well figures (0.0916 fF/um2 and 0.582 fF/um).
+WELL_PMOS_PITCH_UM = 1.3
+WELL_MARGIN_UM = 1.0
+WELL_AREA_FF = 0.0916
+WELL_EDGE_FF = 0.582
 
 # wiring, estimated for a string folded into rows of 32 window taps
 # The strips of a unit sit side by side at 4 um, so a tap takes a whole unit's
@@ -100,7 +115,7 @@ def write_tree(lines):
                 ngate, pgate = f"sel_b{level}", f"sel{level}"
             lines.append(mos(f"Xn{level}_{index}", drain, ngate, source, "VSS",
                              "nfet_01v8_lvt", wn, NMOS_LENGTH))
-            lines.append(mos(f"Xp{level}_{index}", drain, pgate, source, "VDD",
+            lines.append(mos(f"Xp{level}_{index}", drain, pgate, source, "vtop",
                              "pfet_01v8_lvt", wp, PMOS_LENGTH))
         lines.append("")
 
@@ -124,6 +139,21 @@ def write_wiring(lines):
     vdac_wire = WIRE_FF_PER_UM * (node_wire_um(LEVELS) + VDAC_RUN_UM)
     lines.append(f"* vdac also runs {VDAC_RUN_UM:g} um to the comparator")
     lines.append(f"Cw_vdac vdac VSS {vdac_wire:g}f")
+    lines.append("")
+    rows = UNITS_WINDOW // TAPS_PER_ROW
+    row_pmos = 2 * (TAPS_PER_ROW - 1)
+    top_pmos = 2 * (2 ** (LEVELS - 5) - 1)
+    row_strip = max(PMOS_WIDTH[:5]) + WELL_MARGIN_UM
+    top_strip = max(PMOS_WIDTH[5:]) + WELL_MARGIN_UM
+    well_area = well_perimeter = 0.0
+    for count, width in [(row_pmos, row_strip)] * rows + [(top_pmos, top_strip)]:
+        length = count * WELL_PMOS_PITCH_UM
+        well_area += length * width
+        well_perimeter += 2 * (length + width)
+    well = WELL_AREA_FF * well_area + WELL_EDGE_FF * well_perimeter
+    lines.append(f"* tree wells to substrate, estimated at {well_area:.0f} um2 and "
+                 f"{well_perimeter:.0f} um of edge")
+    lines.append(f"Cw_wells vtop VSS {well:.0f}f")
     lines.append("")
     lines.append("* tap stubs, estimated")
     for k in range(UNITS_WINDOW):

@@ -6,11 +6,16 @@ meas tran code_first find code at=14u
 meas tran code_second find code at=24u
 meas tran done_first when v(done)=0.5 rise=1
 
+* refer the sensor and taps to the macro's VSS
+let sensor = v(xdut.vbe) - v(vss_pin)
+let top_tap = v(xdut.xdac.tap0) - v(vss_pin)
+let bottom_tap = v(xdut.xdac.tap256) - v(vss_pin)
+
 * window and sensor, from the same run
-meas tran v_top_tap avg v(xdut.xdac.tap0) from=4.5u to=23.5u
-meas tran v_bottom_tap avg v(xdut.xdac.tap256) from=4.5u to=23.5u
-meas tran vbe_first avg v(xdut.vbe) from=4.5u to=13.5u
-meas tran vbe_second avg v(xdut.vbe) from=14.5u to=23.5u
+meas tran v_top_tap avg top_tap from=4.5u to=23.5u
+meas tran v_bottom_tap avg bottom_tap from=4.5u to=23.5u
+meas tran vbe_first avg sensor from=4.5u to=13.5u
+meas tran vbe_second avg sensor from=14.5u to=23.5u
 
 * vbe kick and return after each clock edge
 * Each period's settled vbe is its value 20 ns before the next edge, and the
@@ -21,9 +26,9 @@ let return_worst = 0
 let edge = 4.5u
 while edge < 23.6u
   let settled_at = edge + 980n
-  meas tran vbe_settled find v(xdut.vbe) at=$&settled_at
+  meas tran vbe_settled find sensor at=$&settled_at
   let window = (time gt edge) * (time lt settled_at)
-  let deviation = abs(v(xdut.vbe) - vbe_settled) * window
+  let deviation = abs(sensor - vbe_settled) * window
   let kick = vecmax(deviation)
   let outside_time = (deviation gt quarter_lsb) * time
   let return_time = vecmax(outside_time) - edge
@@ -39,8 +44,10 @@ let vbe_kick_mv = kick_worst * 1e3
 let vbe_return_ns = return_worst * 1e9
 
 * supply currents over the conversions
-meas tran i_analog avg vdd#branch from=4.5u to=23.5u
-meas tran i_driver avg vddd#branch from=4.5u to=23.5u
+* Both ammeters carry current from the supply's pin into the macro, so their
+* sum is the current drawn from the supply.
+meas tran i_analog avg vanalog#branch from=4.5u to=23.5u
+meas tran i_driver avg vdriver#branch from=4.5u to=23.5u
 
 * error against the unclipped ideal quantiser
 let lsb = (v_top_tap - v_bottom_tap) / 256
@@ -52,8 +59,8 @@ let code_error = error_first
 if error_second > error_first
   let code_error = error_second
 end
-let analog_ua = -i_analog * 1e6
-let driver_ua = -i_driver * 1e6
+let analog_ua = i_analog * 1e6
+let driver_ua = i_driver * 1e6
 let idd = analog_ua + driver_ua
 let lsb_mv = lsb * 1e3
 let vbe_mv = vbe_second * 1e3
@@ -63,6 +70,8 @@ echo "ideal_code = $&ideal_second"
 echo "vbe_mv = $&vbe_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "code_error_lsb = $&code_error"
+echo "window_top_v = $&v_top_tap"
+echo "window_bottom_v = $&v_bottom_tap"
 echo "analog_ua = $&analog_ua"
 echo "driver_ua = $&driver_ua"
 echo "idd_ua = $&idd"

@@ -1,7 +1,8 @@
 * Comparator trip search
 
 * The caller sets trip_source, low, high, half_level and live_flag, and reads
-* low, high and usable_flag back.
+* low, high and usable_flag back. trip_steps, if the caller sets it, replaces
+* the 15 bisection steps.
 
 * check that the bracket holds the trip
 alter $trip_source dc = $low
@@ -18,7 +19,12 @@ set usable_flag = "$&usable"
 * bisect the bracket
 * A DC sweep is avoided because every point of it restarts with gmin stepping
 * under the sign-off's compatibility mode, which made a run take 40 s.
-repeat 15
+if $?trip_steps
+  set bisection_steps = $trip_steps
+else
+  set bisection_steps = 15
+end
+repeat $bisection_steps
   let middle_value = ($low + $high) / 2
   set middle = "$&middle_value"
   alter $trip_source dc = $middle
