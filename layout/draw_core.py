@@ -503,6 +503,11 @@ TRUNK_PITCH = 1.2
 RING_MARGIN = 1.2
 ROW_GAP = 0.6
 
+# sheet resistance of the routing metals in ohm/sq
+# Typical figures of the kit's Magic technology file (extract style ngspice).
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+STRING_CURRENT = 14.8e-6
+
 
 def mim_cap(cell, x, y, w, l):
     """
@@ -519,70 +524,84 @@ def mim_cap(cell, x, y, w, l):
     return plate
 
 
-def poly_resistor(cell, x, y, l):
+def poly_resistor(cell, x, y, l, w=1.41, count=1):
     """
-    Vertical res_high_po_1p41 centred on (x, y), drawn as the kit's Magic
-    generator draws it, with a p-tap guard ring on li1. Returns the centres of
-    the bottom and top metal 1 terminals.
+    Vertical res_high_po strips of width w in series, the first centred on
+    (x, y) and the rest to its east, drawn as the kit's Magic generator draws
+    them, with one p-tap guard ring on li1 round them all. Returns the centres
+    of the two free metal 1 terminals, the first strip's bottom one first.
     """
     half = l / 2
+    strips = [snap(x + k * (w + 0.48)) for k in range(count)]
+    west, east = strips[0] - w / 2, strips[-1] + w / 2
 
-    # draw the body and implants
-    rect(cell, "poly_res", x - 0.705, y - half, x + 0.705, y + half)
-    rect(cell, "poly", x - 0.705, y - half - 2.08, x + 0.705, y + half + 2.08)
-    rect(cell, "rpm", x - 0.905, y - half - 2.28, x + 0.905, y + half + 2.28)
-    rect(cell, "npc", x - 0.8, y - half - 2.175, x + 0.8, y + half + 2.175)
-    rect(cell, "psdm", x - 1.48, y - half - 2.855, x + 1.48, y + half + 2.855)
+    # draw the bodies and implants
+    for sx in strips:
+        rect(cell, "poly_res", sx - w / 2, y - half, sx + w / 2, y + half)
+        rect(cell, "poly", sx - w / 2, y - half - 2.08, sx + w / 2, y + half + 2.08)
+        rect(cell, "npc", sx - w / 2 - 0.095, y - half - 2.175, sx + w / 2 + 0.095,
+             y + half + 2.175)
+    margin = max(0.2, (1.27 - w) / 2)
+    rect(cell, "rpm", west - margin, y - half - 2.28, east + margin, y + half + 2.28)
+    rect(cell, "psdm", west - 0.775, y - half - 2.855, east + 0.775, y + half + 2.855)
 
-    # contact both ends
-    terminals = []
-    for sign in (-1, 1):
-        inner = y + sign * half
-        outer = y + sign * (half + 2.0)
-        for cx in (-0.355, 0.355):
-            rect(cell, "licon", x + cx - 0.095, inner, x + cx + 0.095, outer)
-        rect(cell, "li", x - 0.705, inner - sign * 0.08, x + 0.705, outer + sign * 0.08)
-        rect(cell, "met1", x - 0.655, inner - sign * 0.055, x + 0.655, outer + sign * 0.05)
-        low, high = sorted((inner, outer))
-        for cx in cut_positions(x - 0.705, x + 0.705, 0.17, 0.19, 0.0):
-            for cy in cut_positions(low, high, 0.17, 0.19, 0.0):
-                square(cell, "mcon", cx, cy, 0.17)
-        terminals.append((x, snap((inner + outer) / 2)))
+    # contact both ends of each strip
+    ends = []
+    for sx in strips:
+        for sign in (-1, 1):
+            inner = y + sign * half
+            outer = y + sign * (half + 2.0)
+            low, high = sorted((inner, outer))
+            for cx in cut_positions(sx - w / 2, sx + w / 2, 0.19, 0.52, 0.08):
+                rect(cell, "licon", cx - 0.095, low, cx + 0.095, high)
+            rect(cell, "li", sx - w / 2, inner - sign * 0.08, sx + w / 2, outer + sign * 0.08)
+            rect(cell, "met1", sx - w / 2 + 0.05, inner - sign * 0.055, sx + w / 2 - 0.05,
+                 outer + sign * 0.05)
+            for cx in cut_positions(sx - w / 2, sx + w / 2, 0.17, 0.19, 0.0):
+                for cy in cut_positions(low, high, 0.17, 0.19, 0.0):
+                    square(cell, "mcon", cx, cy, 0.17)
+        ends.append([(sx, snap(y - half - 1.0)), (sx, snap(y + half + 1.0))])
+
+    # join the strips top and bottom in turn
+    for k in range(count - 1):
+        (x1, y1), (x2, _) = ends[k][1 - k % 2], ends[k + 1][1 - k % 2]
+        wire(cell, "met1", x1, y1, x2, y1, 0.5)
 
     # add the guard ring
     # The ring needs no metal, because the substrate joins it to the VSS taps.
-    inner_x, inner_y = 1.185, half + 2.56
-    for sign in (-1, 1):
-        for name in ("tap", "li"):
-            rect(cell, name, x - inner_x - 0.17, y + sign * inner_y, x + inner_x + 0.17,
-                 y + sign * (inner_y + 0.17))
-            rect(cell, name, x + sign * inner_x, y - inner_y, x + sign * (inner_x + 0.17),
-                 y + inner_y)
-        for cx in cut_positions(x - inner_x, x + inner_x, 0.17, 0.17, 0.0):
-            square(cell, "licon", cx, y + sign * (inner_y + 0.085), 0.17)
-        for cy in cut_positions(y - inner_y, y + inner_y, 0.17, 0.17, 0.17):
-            square(cell, "licon", x + sign * (inner_x + 0.085), cy, 0.17)
-    return terminals
+    x1, x2, y1, y2 = west - 0.48, east + 0.48, y - half - 2.56, y + half + 2.56
+    for name in ("tap", "li"):
+        rect(cell, name, x1 - 0.17, y1 - 0.17, x2 + 0.17, y1)
+        rect(cell, name, x1 - 0.17, y2, x2 + 0.17, y2 + 0.17)
+        rect(cell, name, x1 - 0.17, y1, x1, y2)
+        rect(cell, name, x2, y1, x2 + 0.17, y2)
+    for cx in cut_positions(x1, x2, 0.17, 0.17, 0.0):
+        square(cell, "licon", cx, y1 - 0.085, 0.17)
+        square(cell, "licon", cx, y2 + 0.085, 0.17)
+    for cy in cut_positions(y1, y2, 0.17, 0.17, 0.17):
+        square(cell, "licon", x1 - 0.085, cy, 0.17)
+        square(cell, "licon", x2 + 0.085, cy, 0.17)
+    return ends[0][0], ends[-1][count % 2]
 
 
 class Row:
     """
     Diffusion islands of one device on a line, with a metal 2 track for each
-    net: source and drain tracks below, gate tracks above. Each island is a
-    pair (column nets, gate nets).
+    net: source and drain tracks below, gate tracks above. Each island is
+    (column nets, gate nets), or (column nets, gate nets, w, l) for a size of
+    its own.
     """
 
     def __init__(self, cell, device, x, y, w, l, islands, below, above, gap=1.0):
         self.islands = []
-        for columns, gates in islands:
-            drawn = mos(cell, device, x, y, w, l, fingers=len(gates))
+        for columns, gates, *size in islands:
+            drawn = mos(cell, device, x, y, *(size or (w, l)), fingers=len(gates))
             self.islands.append((drawn, columns, gates))
             x = snap(drawn.diff[2] + gap)
-        first = self.islands[0][0]
-        self.left = first.diff[0]
+        self.left = self.islands[0][0].diff[0]
         self.right = self.islands[-1][0].diff[2]
         self.below = {net: snap(y - TRACK_OFFSET - k * TRACK_PITCH) for k, net in enumerate(below)}
-        top = first.gate_y + 0.225
+        top = max(drawn.gate_y for drawn, _, _ in self.islands) + 0.225
         self.above = {net: snap(top + GATE_TRACK_OFFSET + k * TRACK_PITCH)
                       for k, net in enumerate(above)}
         self.bottom = min(self.below.values()) - TRACK_WIDTH / 2
@@ -626,94 +645,137 @@ def draw_ref_buffer(layout):
     # Tie every terminal of a dummy to one net, because LVS drops only such
     # shorted devices.
 
-    # draw the tail and sink row
-    # The sinks share vtop drains in pairs, and the four tails sit in the middle on two tail drains.
-    sink_columns = ["VSS"]
-    for column in range(1, 34):
-        if column % 2:
-            sink_columns.append("VSS")
-        else:
-            sink_columns.append("tail" if column in (16, 18) else "vtop")
-    sink_columns.append("VSS")
-    sink_gates = ["VSS"] + ["nbias"] * 32 + ["VSS"]
-    sinks = Row(cell, "nfet_01v8", x0, 5.0, 2.0, 2.0, [(sink_columns, sink_gates)],
-                ["VSS", "vtop", "tail"], ["nbias", "VSS"])
+    # draw the second stage and the nbias units, which share L = 2
+    stage = (["VSS", "VSS", "vtop", "VSS", "vtop", "VSS", "vtop", "VSS", "VSS"],
+             ["VSS"] + ["stage1"] * 6 + ["VSS"], 10.0, 2.0)
+    units = (["VSS", "VSS", "ptail", "VSS", "pcasc", "VSS", "VSS"],
+             ["VSS"] + ["nbias"] * 4 + ["VSS"], 2.0, 2.0)
+    outputs = Row(cell, "nfet_01v8", x0, 5.0, 10.0, 2.0, [stage, units],
+                  ["VSS", "vtop", "ptail", "pcasc"], ["stage1", "nbias", "VSS"])
 
-    # draw the input pair, AABBBBAA between dummies, at the east end near the trunks
-    pair_columns = ["tail", "tail", "stage1", "tail", "mirror", "tail", "mirror",
-                    "tail", "stage1", "tail", "tail"]
-    pair_gates = ["tail", "vref", "vref", "vtop", "vtop", "vtop", "vtop", "vref", "vref", "tail"]
-    pair_below = ["stage1", "tail", "mirror"]
-    pair_x = snap(sinks.right - mos_width(2.0, len(pair_gates)))
-    pair_y = snap(sinks.top + ROW_GAP + height_below(pair_below))
-    pair = Row(cell, "nfet_01v8_lvt", pair_x, pair_y, 5.0, 2.0, [(pair_columns, pair_gates)],
-               pair_below, ["vref", "vtop", "tail"])
+    # draw the mirror load, ABBA in fingers of half a unit
+    below = ["VSS", "mirror", "stage1"]
+    load = Row(cell, "nfet_01v8", x0, snap(outputs.top + ROW_GAP + height_below(below)), 2.0, 4.0,
+               [(["VSS", "VSS", "mirror", "VSS", "stage1", "VSS", "stage1", "VSS", "mirror", "VSS",
+                  "VSS"], ["VSS"] + ["mirror"] * 8 + ["VSS"])], below, ["mirror", "VSS"])
+    p_ring = [snap(outputs.bottom - RING_MARGIN - 0.29), snap(load.top + RING_MARGIN + 0.29)]
 
-    # ring both nfet rows with substrate taps
-    p_ring = tuple(snap(v) for v in (x0 - RING_MARGIN - 1.5, sinks.bottom - RING_MARGIN - 0.29,
-                                       sinks.right + RING_MARGIN + 0.29,
-                                       pair.top + RING_MARGIN + 0.29))
-    guard_ring(cell, "p", *p_ring)
+    # draw the pmos tail, the source units and the cascodes in the VDD well
+    below = ["VDD", "tail", "ptail"]
+    y = snap(p_ring[1] + 2.5 + 0.29 + RING_MARGIN + height_below(below))
+    tail = Row(cell, "pfet_01v8_lvt", x0, y, 16.0, 8.0,
+               [(["VDD", "tail", "VDD", "ptail", "VDD", "tail", "VDD"], ["ptail"] * 6)],
+               below, ["ptail"])
+    # The second source row ends in the reference diode.
+    sources = []
+    for columns in (["VDD"] + ["VDD", "source_mid"] * 4 + ["VDD", "VDD"],
+                    ["VDD"] + ["VDD", "source_mid"] * 4 + ["VDD", "reference_mid"]):
+        below = ["VDD", "source_mid", "reference_mid"][:len(set(columns))]
+        y = snap((sources or [tail])[-1].top + (ROW_GAP if sources else 2.0) + height_below(below))
+        gates = ["VDD"] + ["pbias"] * 8 + ["VDD" if columns[-1] == "VDD" else "pbias"]
+        sources.append(Row(cell, "pfet_01v8_lvt", x0, y, 2.0, 4.0, [(columns, gates)], below,
+                           ["pbias", "VDD"]))
+    below = ["source_mid", "vtop", "reference_mid", "pbias"]
+    y = snap(sources[-1].top + ROW_GAP + height_below(below))
+    cascodes = Row(cell, "pfet_01v8_lvt", x0, y, 4.0, 1.0,
+                   [(["source_mid", "vtop", "source_mid", "vtop", "source_mid"], ["pcasc"] * 4),
+                    (["reference_mid", "pbias"], ["pcasc"], 1.0, 1.0)], below, ["pcasc"])
+    n_ring = [snap(p_ring[1] + 2.5), snap(cascodes.top + RING_MARGIN + 0.29)]
 
-    # draw the load and output row as two islands that meet at the mirror load
-    outputs = ["VDD"] + ["VDD" if column % 2 else "vtop" for column in range(1, 12)]
-    left = (outputs + ["mirror"], ["VDD"] + ["stage1"] * 10 + ["mirror"])
-    right = (["stage1"] + outputs[::-1], ["mirror"] + ["stage1"] * 10 + ["VDD"])
-    load_below = ["mirror", "VDD", "vtop", "stage1"]
-    n_ring_bottom = snap(p_ring[3] + 2.5)
-    load_y = snap(n_ring_bottom + 0.29 + RING_MARGIN + height_below(load_below))
-    loads = Row(cell, "pfet_01v8_lvt", x0, load_y, 2.0, 2.0, [left, right], load_below,
-                ["stage1", "VDD", "mirror"])
+    # draw the input pair in a well of its own on tail
+    # Two rows, D D A B A B D D over D D B A B A D D in units of two fingers:
+    # every unit of either half is 2 to 5 fingers from its diffusion's end,
+    # which one common-centroid row cannot give with two dummies a side.
+    pairs = []
+    for ref, feedback in (("stage1", "mirror"), ("mirror", "stage1")):
+        units = [ref, feedback, ref, feedback]
+        columns = ["tail"] * 3 + sum(([net, "tail"] for net in units), []) + ["tail"] * 2
+        gate = {"stage1": "vref", "mirror": "vtop"}
+        gates = ["tail"] * 2 + sum(([gate[net]] * 2 for net in units), []) + ["tail"] * 2
+        below = ["tail", "stage1", "mirror"]
+        y = snap((pairs[-1].top + ROW_GAP if pairs else n_ring[1] + 2.5 + 0.29 + RING_MARGIN)
+                 + height_below(below))
+        pairs.append(Row(cell, "pfet_01v8_lvt", x0, y, 10.0, 2.0, [(columns, gates)], below,
+                         ["vref", "vtop", "tail"]))
+    pair_ring = [snap(n_ring[1] + 2.5), snap(pairs[-1].top + RING_MARGIN + 0.29)]
 
-    # ring the pfet row with n-well taps
-    n_ring = tuple(snap(v) for v in (p_ring[0], n_ring_bottom, loads.right + RING_MARGIN + 0.29,
-                                       loads.top + RING_MARGIN + 0.29))
-    guard_ring(cell, "n", *n_ring)
+    # ring the three groups, with a tap across the VDD well for latch-up
+    rows = [outputs, load, tail, *sources, cascodes, *pairs]
+    west = snap(x0 - RING_MARGIN - 1.5)
+    east = snap(max(row.right for row in rows) + RING_MARGIN + 0.29)
+    guard_ring(cell, "p", west, p_ring[0], east, p_ring[1])
+    guard_ring(cell, "n", west, n_ring[0], east, n_ring[1])
+    tap_strip(cell, "n", west + TAP_WIDTH, tail.top + 0.855, east - TAP_WIDTH, tail.top + 1.145,
+              margin=0.2)
+    guard_ring(cell, "n", west, pair_ring[0], east, pair_ring[1])
 
-    # place the metal 3 trunks east of both rings, vtop nearest the capacitor
-    east = max(p_ring[2], n_ring[2]) + 1.5
-    trunk_x = {net: snap(east + k * TRUNK_PITCH)
-               for k, net in enumerate(["tail", "mirror", "stage1", "vtop"])}
-    trunk_ys = {net: [] for net in trunk_x}
+    # place the metal 3 trunks east of the rings, vtop nearest the Miller capacitor
+    names = ["vtop", "tail", "vref", "mirror", "stage1", "source_mid", "reference_mid", "pbias",
+             "pcasc", "ptail"]
+    trunk_x = {net: snap(east + 1.5 + k * TRUNK_PITCH) for k, net in enumerate(names)}
+    trunk_ys = {net: [] for net in names}
 
-    # run the tracks, supplies to their rings and signals to the trunks
-    ring_x = snap(p_ring[0] + 0.145)
-    ports = {"VSS": sinks, "nbias": sinks, "vtop": sinks, "vref": pair, "VDD": loads}
-    for row in (sinks, pair, loads):
+    # run the tracks, supplies and the pair's well to their rings and signals to the trunks
+    ring_x = snap(west + 0.145)
+    ports = {"VSS": outputs, "nbias": outputs, "VDD": tail, "vref": pairs[0]}
+    for row in rows:
         for net in row.nets():
-            west = row.left - 1.0 if ports.get(net) is row else None
-            if net in ("VSS", "VDD"):
-                row.run(cell, net, ring_x - 0.2)
+            start = row.left - 1.0 if ports.get(net) is row else None
+            if net in ("VSS", "VDD") or (net == "tail" and row in pairs):
+                start = ring_x - 0.2
                 for y in row.tracks(net):
                     via(cell, ring_x, y)
-            elif net in trunk_x:
-                row.run(cell, net, west, trunk_x[net] + 0.2)
+            end = None
+            if net in trunk_x:
+                end = trunk_x[net] + 0.2
                 for y in row.tracks(net):
                     via(cell, trunk_x[net], y, "met2", "met3")
                     trunk_ys[net].append(y)
-            else:
-                row.run(cell, net, west)
+            row.run(cell, net, start, end)
 
-    # place the nulling resistor and join its stage1 end to the trunk
-    res_x = snap(trunk_x["vtop"] + 4.0)
-    res_y = snap(sinks.bottom + 10.5)
-    stage1_end, miller_end = poly_resistor(cell, res_x, res_y, 14.0)
+    # place the cascode bias resistor east of the trunks, three strips in series
+    strip_x = snap(trunk_x["ptail"] + 0.25 + 1.5 + 0.65 + 0.175)
+    pbias_end, pcasc_end = poly_resistor(cell, strip_x, snap(p_ring[0] + 3.0 + 2.73 + 47.35 / 2),
+                                         47.35, 0.35, 3)
+    for net, (x, y) in (("pbias", pbias_end), ("pcasc", pcasc_end)):
+        via(cell, x, y)
+        wire(cell, "met2", trunk_x[net] - 0.2, y, x, y, TRACK_WIDTH)
+        via(cell, trunk_x[net], y, "met2", "met3")
+        trunk_ys[net].append(y)
+
+    # place the nulling resistor above it and join its stage1 end to the trunk
+    stage1_end, miller_end = poly_resistor(cell, snap(strip_x + 0.83),
+                                           pairs[0].below["stage1"] + 8.0, 14.0)
     via(cell, *stage1_end)
     wire(cell, "met2", trunk_x["stage1"] - 0.2, stage1_end[1], stage1_end[0], stage1_end[1],
          TRACK_WIDTH)
     via(cell, trunk_x["stage1"], stage1_end[1], "met2", "met3")
     trunk_ys["stage1"].append(stage1_end[1])
 
-    # place the Miller capacitor and join its top plate to the resistor on met4
-    cap_x = snap(res_x + 4.0)
-    cap_y = snap(sinks.bottom)
-    plate = mim_cap(cell, cap_x, cap_y, 30.0, 30.0)
-    via(cell, *miller_end, "met1", "met4")
-    wire(cell, "met4", miller_end[0], miller_end[1], plate[0] + 1.0, miller_end[1], 0.8)
+    # stack the capacitors over the rings, the hold capacitors on one VDD plate
+    # No metal 3 runs under them, and the hold plate's tap sits on the VDD ring.
+    cap_x = snap(east - 1.0 - 32.0)
+    caps = {"tail_hold": (p_ring[0] + 1.0, 20.0), "casc_hold": (p_ring[0] + 22.0, 20.0),
+            "source_hold": (p_ring[0] + 43.0, 30.0), "miller": (p_ring[0] + 75.0, 32.0)}
+    plates = {name: mim_cap(cell, cap_x + 32.0 - size, y, size, size)
+              for name, (y, size) in caps.items()}
+    rect(cell, "met3", cap_x + 1.8, p_ring[0] + 0.8, cap_x + 32.2, p_ring[0] + 73.2)
+    tap_y = snap(n_ring[0] + 0.145)
+    via(cell, cap_x, tap_y, "met1", "met3")
+    wire(cell, "met3", cap_x, tap_y, cap_x + 2.0, tap_y, 0.5)
 
-    # strap the bottom plate to the vtop trunk on met3
-    strap_y = snap(cap_y + 2.0)
-    wire(cell, "met3", trunk_x["vtop"], strap_y, cap_x, strap_y, 1.0)
+    # join the top plates to their trunks on metal 4
+    for name, net in (("tail_hold", "ptail"), ("casc_hold", "pcasc"), ("source_hold", "pbias")):
+        x, y = trunk_x[net], snap((plates[name][1] + plates[name][3]) / 2)
+        via(cell, x, y, "met3", "met4")
+        wire(cell, "met4", plates[name][2] - 1.0, y, x, y, 0.8)
+        trunk_ys[net].append(y)
+    via(cell, *miller_end, "met1", "met4")
+    wire(cell, "met4", plates["miller"][2] - 1.0, miller_end[1], *miller_end, 0.8)
+
+    # strap the Miller bottom plate to vtop below the sense tap
+    strap_y = snap(caps["miller"][0] + 1.0)
+    wire(cell, "met3", cap_x + 32.0, strap_y, trunk_x["vtop"], strap_y, 1.0)
     trunk_ys["vtop"].append(strap_y)
 
     # draw the trunks
@@ -723,12 +785,22 @@ def draw_ref_buffer(layout):
     # label the ports
     for net, row in ports.items():
         y = row.tracks(net)[0]
-        port(cell, net, "met2", row.left - 1.0, y - TRACK_WIDTH / 2, row.left,
-                  y + TRACK_WIDTH / 2)
+        port(cell, net, "met2", row.left - 1.0, y - TRACK_WIDTH / 2, row.left, y + TRACK_WIDTH / 2)
+
+    # put the vtop pin where the lower pair row's feedback gates join the output trunk
+    # The upper row's tap sits above it on a stub that carries no current, so
+    # the sense point is the pin.
+    sense_y = pairs[0].above["vtop"]
+    port(cell, "vtop", "met3", trunk_x["vtop"] - 0.25, sense_y - 0.25, trunk_x["vtop"] + 0.25,
+         sense_y + 0.25)
+    # Count the trunk from the tap's centre to the pin's far edge.
+    ohms = 0.25 / TRUNK_WIDTH * SHEET["met3"]
+    print(f"ref_buffer: sense tap to pin {ohms:.3f} ohm, {ohms * STRING_CURRENT * 1e3:.5f} mV "
+          f"at {STRING_CURRENT * 1e6:.1f} uA")
 
     # name the inner nets for probes
-    for net, row in (("tail", sinks), ("stage1", pair), ("mirror", pair)):
-        text = db.DText(net, db.DTrans(min(row.reach[net]), row.tracks(net)[0]))
+    for net in ("tail", "stage1", "mirror"):
+        text = db.DText(net, db.DTrans(min(pairs[0].reach[net]), pairs[0].tracks(net)[0]))
         cell.shapes(layer("met2", TEXT_PURPOSE, layout)).insert(text)
     text = db.DText("miller", db.DTrans(*miller_end))
     cell.shapes(layer("met4", TEXT_PURPOSE, layout)).insert(text)
