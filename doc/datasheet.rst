@@ -32,13 +32,15 @@ connect through comp and trial[7:0].
      - Analog supply, 1.71 to 1.89 V
    * - VDDD
      - supply
-     - Select driver supply, tied to VDD
+     - Select driver supply, tied to VDD. The macro filters it (20 kohm into about 54 pF) before the
+       drivers.
    * - VSS
      - supply
      - Ground and substrate
    * - vref
      - input
-     - 0.9 V reference (the benches drive it through 1 kohm)
+     - 0.9 V reference, referred to this macro's VSS. Return the reference's source to the VSS pin, because
+       VBE and the taps are referred to it. The benches drive vref through 1 kohm.
    * - trial0 to trial7
      - input
      - Trial code from the SAR logic
@@ -92,8 +94,8 @@ back. Allow 4.5 us after power-up for the bias and the buffer to settle before y
    * - 9
      - code is updated and done is high for one cycle. The next conversion starts at the following edge.
 
-Each decision has one clock period. The DAC settles to a quarter LSB within 228 ns and the comparator decides
-within 430 ns after an overload of the other sign, both at their slowest corner (``dac_settling`` and
+Each decision has one clock period. The DAC settles to a quarter LSB within 302 ns and the comparator decides
+within 348 ns after an overload of the other sign, both at their slowest corner (``dac_settling`` and
 ``comparator_delay`` in the sign-off run named below).
 
 Transfer
@@ -127,8 +129,8 @@ must be near -15 and 95 C, where the correction was fitted.
 Electrical characteristics
 --------------------------
 
-The figures are from the sign-off run ``signoff run signoff/ullage.toml -j 8`` on 2026-12-25 (13 min 27 s wall on
-eight cores, SIGNOFF PASS, output kept in ``build/runs/full4``), which simulates the comparator and the reference
+The figures are from the sign-off run ``signoff run signoff/ullage.toml -j 8`` on 2026-12-25 (23 min 9 s wall on
+eight cores, SIGNOFF PASS, output kept in ``build/runs/full6``), which simulates the comparator and the reference
 buffer as extracted from their layouts and the bias, sensor, string and select drivers as schematics. Typical is the tt corner at 1.8 V and 27 C unless the row says
 otherwise. Minimum and maximum are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) and the row's
 temperatures and supplies.
@@ -180,9 +182,9 @@ specification that holds it where there is one.
      -
    * - Supply current, analog core and select drivers
      - tt, converting, -40 to 125 C, 1.71 to 1.89 V (typ 27 C, 1.8 V)
-     - 77.9
-     - 94.2
-     - 114.2
+     - 70.9
+     - 89.3
+     - 112.3
      - uA
      - E (convert, row supply_current)
    * - Supply current, SAR logic
@@ -203,49 +205,84 @@ specification that holds it where there is one.
      - every corner
      - 216
      - 217
-     - 218
+     - 217
      -
      - E (convert)
    * - Code error against the ideal quantiser of its own VBE and taps
      - every corner; typ tt, 27 C
+     - 0.01
      - 0.08
-     - 0.19
-     - 0.51
+     - 0.55
      - LSB
      - E (convert, rows conversion_typical and conversion_corners)
    * - Code error after an overload of the other sign
      - ss_cold, three temperatures
-     - 0.06
+     - 0.14
      -
-     - 0.11
+     - 0.21
      - LSB
      - E (convert, row conversion_overload)
    * - Code shift after a 1.71 to 1.89 V supply step with a 1 us edge
      - every corner
      -
      - 0
-     - 0
+     - 1
      - LSB
      - E (supply_step)
+   * - Code shift after a 1.89 to 1.71 V supply step with a 1 us edge
+     - every corner
+     -
+     - 0
+     - 0
+     - LSB
+     - E (supply_step, row supply_step_down)
+   * - Code shift with 40 mV pk-pk on VDD and VDDD and 10 mV pk-pk on VSS
+     - tt, ss_cold and ff_hot at 1 and 5 MHz, tt at 30 MHz
+     -
+     - 0
+     - 0
+     - LSB
+     - E (ripple, rows ripple_conversion and ripple_conversion_30mhz)
+   * - Supply transfer to the comparator's input, 10 kHz to 2 MHz
+     - tt, ss_cold and ff_hot at -40, 42 and 125 C
+     - -41.7
+     - -38.6
+     - -38.4
+     - dB
+     - E (ripple_ac, row ripple_rejection)
+   * - V(0), tap 0 above VSS
+     - every corner
+     - 0.85042
+     - 0.85047
+     - 0.85048
+     - V
+     - E (convert, row window_top)
+   * - V(256), tap 256 above VSS
+     - every corner
+     - 0.40059
+     - 0.40069
+     - 0.40069
+     - V
+     - E (convert, row window_bottom)
    * - Temperature error after two-point trim and curvature correction, quantisation included
      - every corner, -40 to 125 C
-     - 0.75
-     - 0.75
-     - 1.18
+     - 0.88
+     - 0.88
+     - 0.95
      - C
      - M (model_accuracy, row trimmed_inaccuracy)
    * - Temperature error after two-point trim alone, quantisation included
      - every corner, -40 to 125 C
-     - 1.75
-     - 1.77
-     - 2.07
+     - 1.67
+     - 1.67
+     - 2.13
      - C
      - M (model_accuracy)
    * - Reading noise, quantisation excluded, estimate from .noise
      - every corner, 125 C
-     - 0.100
-     - 0.102
-     - 0.106
+     - 0.067
+     - 0.070
+     - 0.073
      - C rms
      - M (model_accuracy, row reading_noise)
    * - Model code less the transistors' code
@@ -264,9 +301,9 @@ specification that holds it where there is one.
      - S (model_accuracy)
    * - VBE sigma from mismatch, 40 samples
      - tt, -40 C and 125 C
-     - 2.18
+     - 2.16
      -
-     - 2.39
+     - 2.37
      - mV
      - S (pnp, rows vbe_cold_sigma and vbe_hot_sigma)
    * - Margin of VBE inside the window (V(20) less VBE at -40 C, VBE less V(235) at 125 C)
@@ -285,9 +322,9 @@ specification that holds it where there is one.
      - S (string_inl)
    * - Comparator offset sigma, 40 samples
      - tt, -40 and 125 C, 0.4 and 0.85 V, 1.71 and 1.89 V
-     - 1.91
+     - 2.23
      -
-     - 1.98
+     - 2.32
      - mV
      - E (comparator_offset)
    * - Comparator noise, 1 Hz to 10 MHz, estimate from .noise
@@ -299,58 +336,58 @@ specification that holds it where there is one.
      - E (comparator_noise)
    * - Comparator delay, 0.88 mV overdrive
      - ss_cold and ss_hot, 0.4 and 0.85 V
-     - 114
+     - 112
      -
-     - 179
+     - 158
      - ns
      - E (comparator_delay)
    * - Comparator recovery after 110 mV of the other sign
      - ss_cold and ss_hot, 0.4 and 0.85 V, and inn on the sensor
-     - 253
+     - 252
      -
-     - 430
+     - 347
      - ns
      - E (convert, rows comparator_recovery*)
    * - DAC settling to a quarter LSB
      - ss_hot and ss_cold, steps of 64 and 128 codes
-     - 203
+     - 215
      -
-     - 228
+     - 301
      - ns
      - E (dac_settling)
    * - Return of vbe within a quarter LSB after a clock edge
      - every corner
      - 55
-     - 101
-     - 119
+     - 95
+     - 114
      - ns
      - E (convert, row vbe_return)
    * - Reference buffer phase margin
      - every corner
-     - 70.6
-     - 73.9
-     - 77.9
+     - 68.5
+     - 72.4
+     - 74.7
      - deg
      - E (buffer_stability)
    * - Reference buffer offset sigma, 40 samples
      - tt
      -
-     - 2.31
+     - 1.26
      -
      - mV
      - E (buffer_offset)
    * - Bias start-up time to 1% after a 10 us supply ramp
      - every corner
-     - 10.03
-     - 10.05
-     - 10.06
+     - 8.64
+     - 9.99
+     - 10.68
      - us
      - S (bias_startup)
    * - Start-up branch current once the core runs
      - ff_hot, 20 us
      -
      -
-     - 7e-5
+     - 5e-5
      - uA
      - S (bias_startup)
 
@@ -389,6 +426,24 @@ fit nor the trim uses (row model_agreement).
    Comparator offset, 40 mismatch samples at tt, -40 C, 0.4 V and 1.71 V, the combination with the largest
    sigma (1.98 mV), on the extracted comparator (``comparator_offset``).
 
+Supply rejection
+----------------
+
+The string is driven from vref, the tree's PMOS wells sit on vtop, the select drivers run from a filtered branch
+of VDDD, and the bias holds its gate lines to their rails, so ripple on the supplies reaches the comparator's
+two inputs only as the common charge of the comparator's own pair, which cancels while the two source
+resistances stay alike. Return the reference's source to the macro's VSS pin, because the code reads VBE and the
+taps against VSS and ripple between the reference's return and VSS is read as input.
+
+In the sign-off run named below, the transfer from VDD and VDDD to the comparator's input was at most -38.4 dB
+from 10 kHz to 2 MHz (``ripple_ac``, tt, ss_cold and ff_hot at -40, 42 and 125 C), and conversions with 40 mV
+pk-pk on VDD and VDDD and 10 mV pk-pk on VSS read the same code as a clean one at 1 and 5 MHz at tt, ss_cold and
+ff_hot and at 30 MHz at tt (``ripple``). The first ripple conversion starts at the phase at which the transfer's
+error is largest at the clock edges and the second at the opposite phase. A 1 us supply step across the late
+decisions of a conversion moved the code by at most 1 LSB from 1.71 to 1.89 V and not at all from 1.89 to
+1.71 V (``supply_step``). Ripple above about 5 MHz rises toward -16 dB at 30 MHz in ``ripple_ac``, and the
+comparator averages it, so the 30 MHz conversions read the clean code.
+
 Reference buffer and bias
 -------------------------
 
@@ -415,7 +470,7 @@ Area
      - 3062.5 um2 (41.16 x 74.40 um)
      - drawn, ``signoff run signoff/comparator.toml``
    * - ref_buffer
-     - 4387.4 um2 (125.89 x 34.85 um)
+     - 8189.8 um2 (71.96 x 113.81 um)
      - drawn, ``signoff run signoff/ref_buffer.toml``
    * - sar_control
      - 60 x 60 um die, 2409.8 um2 core, 157 cells
@@ -433,5 +488,7 @@ Limits of this data
 - The drawn cells were checked for DRC (the kit's KLayout deck and Magic) and LVS (netgen). Antenna, density and
   layout-dependent mismatch were not checked.
 - Noise and the trimmed error come from the model and .noise runs, not from transient simulation.
+- The supply impedance of the benches is 2 ohm on VDD and VDDD together and 2 ohm on VSS, with no inductance.
+  The ripple runs place the worst phase at the clock edges, not at the comparator's decision.
 - The curves are drawn by ``doc/plot_datasheet.py`` from the run folders of the sign-off run above. It needs
   matplotlib (``python3 -m pip install matplotlib``).

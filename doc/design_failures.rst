@@ -126,6 +126,90 @@ Attempt 2
    0.1193 LSB, buffer_phase_margin 73.2 to 79.8 deg over the five corners, and bias_startup 10.07 us at
    ss_cold. This attempt met the limit and was kept.
 
+Supply ripple
+-------------
+
+The first converter held DC and slow supply steps but not ripple. In ``ripple_ac`` at tt on the first drawn
+buffer, the input-referred transfer from the supply to the comparator reached -7.4, -10.4 and -13.5 dB at -40,
+42 and 125 C (limit -35 dB), and ``ripple`` moved the code by 2 to 4 LSB at tt, ss_cold and ff_hot. Unless a
+bench is named, the figures below come from diagnostic AC runs of the whole macro at tt, 27 C and code 107,
+outside the sign-off, with AC 1 on VDD and VDDD together.
+
+The buffer's output stage passed the supply
+   The Miller amplifier's PMOS common-source output stage had its source on VDD, so vtop followed VDD at
+   about -10 dB at 1 MHz once the loop gain had fallen. The buffer is now a PMOS-input pair with an NMOS
+   mirror, an NMOS second stage and a cascoded PMOS source load, with no stage referred to VDD. Its attempts
+   are recorded below.
+
+The tree's wells and on gates coupled the supply into vdac
+   Every tree PMOS had its well on VDD and every on NMOS its gate on a select line at VDDD. The wells now sit
+   on vtop, which keeps every junction reverse-biased because every tap is at or below V(0), and the select
+   drivers run from VDDD through 20 kohm into about 54 pF of MOS capacitance. The wells' junction to the
+   substrate, about 0.95 pF in the wiring estimate, now loads vtop. dac_settling at ss_hot went from 228 to
+   234.75 ns with the old buffer (``signoff sim signoff/ullage.toml dac_settling --corner ss_hot``).
+
+Supply ripple reached vbe through the bias lines
+   vbe followed VDD at -28.7 dB at 1.1 MHz. With the comparator's inn moved to a separate 26 kohm source, vbe
+   still moved at -33.2 dB, and the sensor's mirror current carried all of it. With ideal sources referred
+   to VDD in place of pbias and pcasc at the sensor, vbe fell to -69 dB, so the path was the bias lines and
+   not a junction at vbe. pbias and pcasc lagged VDD by -23 and -12 dB at 1.1 MHz, because the NMOS copies'
+   current moved with ncore. The start-up sense pull-up had its gate on ncore and its source and well on
+   VDD, so its channel coupled VDD into the gate line of every NMOS copy. Moving that gate off ncore took vbe
+   from -33.2 to -40.2 dB. MIM bypass capacitors of about 2 pF from pcore, pbias and pcasc to VDD and from
+   ncore to VSS took it to -46.8 dB. Capacitors on pbias and pcasc alone gave -43.8 dB, and on pcore and
+   ncore alone -43.0 dB. The pull-up's gate now sits on VSS and the four capacitors are kept.
+
+The pull-up on VSS held the injectors on
+   With its gate on VSS, one 20 um pull-up drew 0.41 uA at ss_cold, more than the one sense device could
+   sink, and bias_startup_off read 0.685 uA at ss_cold. Three 20 um devices in series (the models stop at
+   20 um) brought the pull-up to 0.12 to 0.26 uA. sense then idled near 0.3 V in the converter, and after the
+   1.71 to 1.89 V step of ``supply_step`` at tt the start-up loop rang at about 1.85 MHz and the codes went
+   107, 104, 100 and 99. Four sense devices in parallel now hold sense near VSS. The same step then gave 107,
+   108, 107 and 107 with the old drawn buffer, and bias_startup met its rows at every corner (8.67 to
+   10.69 us, injection under 5e-5 uA at 20 us). The start-up peak rose to 21 to 37 uA.
+
+The supply's 2 nH lead tripled the run time
+   The first supply network put 2 nH in series with 2 ohm on each rail. One convert run at tt took 120 s of
+   CPU with it and 49 s without it, with the same codes (copies of the tt run folder run outside the
+   sign-off). The benches use 2 ohm alone.
+
+The 30 MHz ripple run stopped on its timestep
+   With a maximum step of 2 ns, ``ripple`` at 30 MHz stopped 33 us into the run with "timestep too small" on
+   the reference source's branch, at a falling clock edge. The same deck stopped at the same point without
+   KLU, with gear integration, with trtol = 1 and with a 1 ns print step, and at 1.005 us with 1.9 ns. With
+   2.5 ns it ran through and gave 107, 107 and 107 at tt in 277 s of CPU (copies of the run folder, outside
+   the sign-off). The bench's floor on the step is now 2.5 ns, 13 points a ripple period.
+
+The buffer's nbias filter was no longer needed
+   The first cut of the new buffer filtered nbias through 500 kohm and 3.6 pF, because nbias then carried
+   -27 dB of VDD at 1 MHz. Once the bias had its bypass capacitors, ``signoff sim signoff/ullage.toml
+   ripple_ac --schematic --corner tt`` gave -39.3, -42.8 and -42.7 dB at -40, 42 and 125 C with the filter
+   and -40.0, -43.0 and -42.8 dB without it, so it was taken out.
+
+Recorded attempts at the buffer's supply rejection
+--------------------------------------------------
+
+The aim was -45 dB or less from VDD to vtop up to 5 MHz at tt, ss_cold and ff_hot, with the real comparator and
+drivers on the same supply. Each figure is the worst up to 5 MHz at ss_cold from a diagnostic AC deck of the
+buffer on its bias and load, run outside the sign-off on the schematic.
+
+Attempt 1
+   The new topology as first sized, -15.8 dB with a peak at 2.6 MHz. nbias carried -27 dB of ripple at 1 MHz
+   and the nbias units turned it into load current at vtop. An RC filter on nbias gave -34 dB.
+
+Attempt 2
+   One 8/1 cascode over the source units starved the load, the sources went into triode and the phase margin
+   fell to 17 deg. A 1/1 reference cascode and four 4/1 output cascodes, at equal current density, brought
+   the floor from -33 to -38 dB, and MIM hold capacitors from pbias and pcasc to VDD to -41 dB.
+
+Attempt 3
+   Source units in strong inversion (2/4) with a tail diode of their own gave -46.4 dB with the comparator on
+   a quiet supply and -40.3 dB with it on VDD. Sixteen source units and six second-stage units, 40 uA at tt,
+   gave -46.5 dB. The follow error was -0.82 to -1.12 mV until two mirror units a side and L = 2 um in the
+   second stage matched their current densities (-0.25 mV). The tail dominated what was left: a 32/4 tail
+   gave -48.3 dB and the 32/8 tail that was kept -50.1 dB (-38.2 dB at 30 MHz). This attempt met the aim, and
+   with the buffer alone the transfer up to 5 MHz was -49.7 dB at tt and -47.1 dB at ff_hot.
+
 Layout
 ------
 

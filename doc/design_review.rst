@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, with no simulation. A second
 reading of the plan and the specification added R12 to R15. R16 to R18 come from reading the netlists of the
 first landing and one convert run at ss_hot and 125 C with vdac, vbe, vtop, comp and the comparator's inner
-nodes saved. Each row gives the failing case, its severity, the
+nodes saved. R19 and R21 come from a reading of the second landing with runs under supply ripple,
+and S1 to S5, W1 and W3 from a review of the plan to cure them. Each row gives the failing case, its severity, the
 fix taken (or the reason for none) and the bench, row or run that covers it. Rows of the sign-off are named as
 they stand in ``signoff/ullage.toml`` and the locked limits.
 
@@ -48,8 +49,9 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
    * - R5
      - From about 1 uA, start-up cannot charge some 6 pF of mirror gates within 20 us at ss_cold.
      - Moderate
-     - A distribution branch drives the mirror gates. The start-up branch was planned at 10 uA and gives
-       7.5 uA at its peak at ff_hot, which still settles the bias at about 10.1 us at every corner.
+     - A distribution branch drives the mirror gates. The start-up branch was planned at 10 uA. Since its
+       sense pull-up's gate moved to VSS (R19) it peaks at 21 to 37 uA, and the bias settles within 8.6 to
+       10.7 us at every corner.
      - ``bias_startup`` with the real mirror gates as load at every corner; row bias_startup_off holds the
        start-up branch's current at 20 us at ff_hot.
    * - R6
@@ -151,8 +153,86 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - The start-up branch peaks at 7.5 uA against the planned 10 uA, and its sense leg draws 0.24 uA of
        standing current that startup_ua does not count.
      - Minor
-     - The plan accepts the 7.5 uA, because the bias settles at about 10.1 us at every corner with every
-       real mirror gate as load. The sense leg's current is standing current from VDD to VSS, not
+     - The plan accepted the 7.5 uA, because the bias settled at about 10.1 us at every corner with every
+       real mirror gate as load. Since the pull-up's gate moved to VSS (R19) the branch peaks at 21 to
+       37 uA. The sense leg's current, 0.12 to 0.26 uA, is standing current from VDD to VSS, not
        injection, so it is printed apart.
      - ``bias_startup`` prints startup_ua (the injection, held by row bias_startup_off), sense_ua and
        startup_peak_ua at every corner.
+   * - R19
+     - 50 mV of amplitude on VDD at 1 and 3.125 MHz moved the code by 4 and 5 LSB at tt, and 40 mV by 3 to
+       4 LSB at ss_cold and ff_hot. vtop carried 28 to 58 mV pk-pk through the buffer's PMOS output stage, and
+       vbe moved at -28.5 dB. supply_step held 0 LSB only because its edge fell on the first decisions and
+       stepped one way.
+     - Serious
+     - A buffer with no stage referred to VDD (PMOS input pair, NMOS second stage, cascoded PMOS source load).
+       The tree's wells on vtop and the select drivers on a filtered branch of VDDD. The bias lines held to
+       their rails: the start-up pull-up's gate moved off ncore, and bypass capacitors on pcore, pbias, pcasc
+       and ncore. The supply step moved across the late decisions, in both directions.
+     - Rows ripple_rejection (``ripple_ac``), ripple_conversion and ripple_conversion_30mhz (``ripple``),
+       supply_step with its edge moved, and supply_step_down.
+   * - R21
+     - The buffer sensed vtop 85 um from its pin, so the load current put the pin about 0.79 mV (0.45 LSB)
+       below the sensed point, and the drop moved with temperature. The extraction has no resistance.
+     - Moderate
+     - The redrawn buffer's pin sits on the vtop trunk where the feedback track joins it, and everything that
+       carries current joins below that point.
+     - ``make layout`` prints the drawn resistance between the sense tap and the pin from the metal's sheet
+       resistance, and the drop at 14.8 uA. buffer_offset_sigma and the conversion rows run on the redrawn,
+       extracted buffer.
+   * - S1
+     - The tree alone put vdac at -32 dB of VDD at 1 MHz and -21 dB at 30 MHz, through about 205 fF of PMOS
+       well junction on VDD and 190 fF of on NMOS gates on select lines at VDDD.
+     - Serious
+     - The PMOS wells sit on vtop. The select drivers run from VDDD through 20 kohm into about 54 pF.
+     - Row ripple_rejection, whose supply includes VDDD. The planted fault tree_wells_on_vdd (the wells tied
+       back to VDD) must fail it.
+   * - S2
+     - A capacitor on vbe alone cures the wrong path and unbalances the inputs, because about 90 fF of vbe's
+       coupling is the pair's gate-to-well charge, which vdac takes as well.
+     - Moderate
+     - No capacitor on either input. The comparator's well ripple cancels only while vdac's source resistance
+       stays near the sensor's, so the tree's gates were widened until the two inputs took the same ripple
+       within 3 dB over the window at ss_cold. The remaining path into vbe was the bias lines, cured in the
+       bias (see the design failure "Supply ripple reached vbe through the bias lines").
+     - Row ripple_rejection, referred to the comparator's input. ``ripple_ac`` prints vdac's and vbe's
+       transfers at 1 MHz apart.
+   * - S3
+     - Output compensation with tens of pF lost the phase margin or the loop gain, a filtered supply needs
+       about 0.5 nF, and an nfet_01v8 follower needs its gate at 1.70 V at ss, -40 C.
+     - Serious
+     - A two-stage Miller follower with a PMOS input pair, an NMOS second stage and a cascoded PMOS source
+       load. No native follower was needed.
+     - Rows buffer_phase_margin, window_top, window_bottom and ripple_rejection at their corners.
+   * - S4
+     - Ripple on VSS was never applied. vbe and the taps are referred to VSS, so a reference referred to the
+       board's ground turns VSS ripple into an input.
+     - Serious
+     - vref is referred to the macro's VSS, as the pin table says. Every whole-converter bench returns the
+       reference's source to the macro's VSS node behind its 2 ohm ground impedance.
+     - Row ripple_conversion, with 10 mV pk-pk on VSS. ``ripple_ac`` prints the transfer from VSS.
+   * - S5
+     - One start phase samples one point of a clock-locked error, two conversions at 3.125 MHz see two of
+       four phase states, the comparator averages ripple at 30 MHz, and code 128 at 27 C saturates the
+       comparator.
+     - Serious
+     - ripple_rejection is referred to the comparator's input at its trip point, at three codes, from 10 kHz
+       to 2 MHz. ripple_conversion runs at 1 MHz, at the whole MHz nearest the transfer's peak up to 5 MHz
+       and at 30 MHz, the first conversion at the worst phase at the clock edges and the second at the
+       opposite phase. The phase is set at the edge and not at the comparator's decision, which comes later
+       by part of a ripple period at 3 to 5 MHz.
+     - Rows ripple_rejection, ripple_conversion and ripple_conversion_30mhz.
+   * - W1
+     - V(128) on the cold VBE needs vref near 1.13 V, past the buffer's headroom, so ripple_rejection cannot
+       reach its codes at a fixed temperature.
+     - Moderate
+     - The codes are reached by temperature (-40, 42 and 125 C), and vref moves by at most 8 mV to put the
+       trip on the sensor's tap. The bench prints the move and gives no figure beyond 8 mV.
+     - Row ripple_rejection.
+   * - W3
+     - A bench may not take its operating point from another bench.
+     - Moderate
+     - ``ripple`` finds the peak frequency and the worst phase with its own .ac in the same run. The comp load
+       from the Liberty and the wording of supply_current belong to the review items R23 and R25, which are
+       not closed yet.
+     - Row ripple_conversion. The rest stands in ``signoff/pending``.

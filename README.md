@@ -4,7 +4,9 @@ The ullage thermal monitor is an on-die temperature sensor macro for SKY130. It 
 an 8-bit code at 100 kS/s, ten cycles of a 1 MHz clock, from -40 to 125 C with the supply from 1.71 to 1.89 V.
 A PTAT-biased substrate PNP gives a base-emitter voltage that falls by about 1.93 mV/K. A successive-approximation
 loop compares it with the taps of a resistor string, one bit each clock. The string is driven by a buffer from
-the 0.9 V reference and never from VDD, so supply ripple and steps move neither the thresholds nor the code.
+the 0.9 V reference and never from VDD. With 40 mV pk-pk of ripple on VDD and VDDD and 10 mV pk-pk on VSS, at
+1 MHz, at 5 MHz and at 30 MHz, no conversion in the sign-off run below moved by a code, and a 1 us supply step
+between 1.71 and 1.89 V in either direction moved it by at most 1 LSB.
 
 ```
              +-----------+ pbias, pcasc  +------------------+
@@ -26,38 +28,47 @@ the 0.9 V reference and never from VDD, so supply ripple and steps move neither 
 ```
 
 The comparator takes its bias from a leg of its own (pbias_comp), so the kick of its decisions reaches neither
-the sensor's mirror nor the buffer's sinks. The comparator and the reference buffer are drawn and are simulated
-as extracted layouts. The bias, sensor, string and select drivers are simulated as schematics with estimated
-wire loads.
+the sensor's mirror nor the buffer. The buffer has no stage whose output is referred to VDD: a PMOS input pair
+with an NMOS mirror, an NMOS second stage and a cascoded PMOS source load, compensated across the second stage.
+The tree's PMOS wells sit on vtop, the select drivers run from VDDD through a 20 kohm and 54 pF filter, and the
+bias holds its gate lines to their rails with bypass capacitors, so that supply ripple reaches neither the taps
+nor the sensor's current. The comparator and the reference buffer are drawn and are simulated as extracted
+layouts. The bias, sensor, string and select drivers are simulated as schematics with estimated wire loads.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8` on 2026-12-25 (13 min
-27 s wall on eight cores, output kept in `build/runs/full4`), simulated in ngspice with the comparator and the reference
-buffer extracted from their layouts (Magic, capacitance only), the bias, sensor, string and select drivers on
-their schematics, and the SAR logic in d_cosim. The run ended SIGNOFF PASS, with every row met and the three
-planted faults caught. signoff words a row as "met on the schematic" whenever any block of its bench is a
+Every figure below is from one whole sign-off run, `signoff run signoff/ullage.toml -j 8` on 2026-12-25
+(23 min 9 s wall on eight cores, output kept in `build/runs/full6`), simulated in ngspice with the comparator and
+the reference buffer extracted from their layouts (Magic, capacitance only), the bias, sensor, string and select
+drivers on their schematics, and the SAR logic in d_cosim. The run ended SIGNOFF PASS, with every row met and the
+four planted faults caught. signoff words a row as "met on the schematic" whenever any block of its bench is a
 schematic, so the last column says which drawn blocks each figure used.
 
 | Row | Limit | Worst figure | Where | Drawn blocks in the run |
 |---|---|---|---|---|
-| conversion_typical | 1 LSB | 0.355 LSB (codes 36, 107, 217 at -40, 27, 125 C) | tt, 125 C | both |
-| conversion_corners | 1 LSB | 0.511 LSB (codes 35 to 218 over the corners) | ss_hot | both |
-| conversion_overload | 1 LSB | 0.107 LSB (codes 33, 65, 161) | ss_cold, -11.7 C | both |
-| comparator_offset_sigma | 3 mV | 1.98 mV (40 samples) | tt, -40 C, 0.40 V, 1.71 V | comparator |
+| conversion_typical | 1 LSB | 0.217 LSB (codes 36, 107, 217 at -40, 27, 125 C) | tt, 125 C | both |
+| conversion_corners | 1 LSB | 0.547 LSB (codes 35 to 217 over the corners) | ff_hot | both |
+| conversion_overload | 1 LSB | 0.207 LSB (codes 33, 65, 161) | ss_cold, -11.7 C | both |
+| comparator_offset_sigma | 3 mV | 2.32 mV (40 samples) | tt, -40 C, 0.40 V, 1.71 V | comparator |
 | comparator_noise | 0.45 mV rms | 0.079 mV rms (estimate from .noise) | ss_hot, 0.40 V | comparator |
-| comparator_delay | 300 ns | 179.5 ns | ss_cold, 0.85 V | both |
-| comparator_recovery | 500 ns | 429.9 ns | ss_cold, 0.85 V | both |
-| comparator_recovery_sensor_cold | 500 ns | 362.3 ns (inn on the sensor at 0.787 V) | ss_cold | both |
-| comparator_recovery_sensor_hot | 500 ns | 266.5 ns (inn on the sensor at 0.468 V) | ss_hot | both |
-| buffer_phase_margin | 55 deg | 70.6 deg | ff_hot | both |
-| bias_startup | 20 us | 10.06 us | ss_cold | both |
-| bias_startup_off | 0.1 uA | 7e-5 uA (injection devices alone) | ff_hot | both |
-| supply_step | 1 LSB | 0 LSB (107 before, 107, 107, 107 after at tt) | every corner | both |
-| supply_current | 180 uA | 114.2 uA (logic not counted) | tt, 125 C, 1.89 V | both |
-| model_agreement | 1 LSB | 0 LSB (codes 56 to 189) | every corner at -20, 45, 100 C | both |
-| trimmed_inaccuracy (stretch) | 2 C | 1.18 C (model) | ff_hot | none (model from block schematics) |
-| reading_noise (stretch) | 0.3 C rms | 0.106 C rms (model, estimate from .noise) | ss_cold | none (model from block schematics) |
+| comparator_delay | 300 ns | 157.7 ns | ss_cold, 0.85 V | both |
+| comparator_recovery | 500 ns | 347.3 ns | ss_cold, 0.85 V | both |
+| comparator_recovery_sensor_cold | 500 ns | 339.7 ns (inn on the sensor at 0.787 V) | ss_cold | both |
+| comparator_recovery_sensor_hot | 500 ns | 268.5 ns (inn on the sensor at 0.468 V) | ss_hot | both |
+| buffer_phase_margin | 55 deg | 68.5 deg | ff_cold | both |
+| bias_startup | 20 us | 10.68 us | ss_cold | both |
+| bias_startup_off | 0.1 uA | 5.0e-5 uA (injection devices alone) | ff_hot | both |
+| supply_step | 1 LSB | 1 LSB (217 before, 218, 217, 217 after) | ff_hot | both |
+| supply_step_down | 1 LSB | 0 LSB | every corner | both |
+| supply_current | 180 uA | 112.3 uA (logic not counted) | tt, 125 C, 1.89 V | both |
+| window_top | 0.8508 V within 2 mV | 0.85042 V | ss_hot | buffer |
+| window_bottom | 0.4008 V within 2 mV | 0.40059 V | ss_hot | buffer |
+| ripple_rejection | -35 dB | -38.4 dB, at 2 MHz (code 216) | ss_cold, 125 C | both |
+| ripple_conversion | 1 LSB | 0 LSB at 1 MHz and 5 MHz | tt, ss_cold, ff_hot | both |
+| ripple_conversion_30mhz | 1 LSB | 0 LSB (107, 107, 107) | tt | both |
+| model_agreement | 1 LSB | 0 LSB | every corner at -20, 45, 100 C | both |
+| trimmed_inaccuracy (stretch) | 2 C | 0.95 C (model) | ss_cold | none (model from block schematics) |
+| reading_noise (stretch) | 0.3 C rms | 0.073 C rms (model, estimate from .noise) | ss_cold | none (model from block schematics) |
 | logic_bench_failures | 0 | 0 | RTL, Verilator | |
 | logic_bench_conversions | 256 | 275, every code at least once | RTL, Verilator | |
 | logic_reset_unknown | 0 | 0 | RTL, Icarus | |
@@ -65,37 +76,51 @@ schematic, so the last column says which drawn blocks each figure used.
 | logic_setup_slack | 0 ns | 18.25 ns | worst of the slow and fast Liberty, 5% derate | |
 | logic_hold_slack | 0 ns | 0.23 ns | worst of the slow and fast Liberty, 5% derate | |
 | pnp_cold_margin | 0 mV | 28.1 mV | ss_cold | none |
-| pnp_hot_margin | 0 mV | 29.9 mV | ff_hot | none |
+| pnp_hot_margin | 0 mV | 29.9 mV | ff_cold | none |
 | comparator_tail_headroom | 0 mV | 222 mV | ss_cold | comparator |
-| dac_settling | 400 ns | 228 ns | ss_hot | both |
-| vbe_return | 400 ns | 118.8 ns | ss_cold | both |
+| dac_settling | 400 ns | 301.5 ns | ss_hot | both |
+| vbe_return | 400 ns | 113.9 ns | ss_cold | both |
 | string_inl | 0.2 LSB | 0.119 LSB (40 samples) | tt | none |
-| buffer_offset_sigma | 2.9 mV | 2.31 mV (40 samples) | tt | both |
-| vbe_cold_sigma | 3.0 mV | 2.18 mV (40 samples) | tt, -40 C | none |
-| vbe_hot_sigma | 3.3 mV | 2.39 mV (40 samples) | tt, 125 C | none |
+| buffer_offset_sigma | 2.9 mV | 1.26 mV (40 samples) | tt | both |
+| vbe_cold_sigma | 3.0 mV | 2.16 mV (40 samples) | tt, -40 C | none |
+| vbe_hot_sigma | 3.3 mV | 2.37 mV (40 samples) | tt, 125 C | none |
 
-The convert bench prints the analog and select-driver currents apart. At tt, 125 C and 1.89 V they are 113.9 uA
-and 0.35 uA. The SAR logic runs in d_cosim and draws no simulated current, so its share is not in
+The convert bench prints the analog and select-driver currents apart. At tt, 125 C and 1.89 V they are 111.8 uA
+and 0.50 uA. The SAR logic runs in d_cosim and draws no simulated current, so its share is not in
 supply_current. The flow's power report for the routed logic at the slow Liberty gives 2.06 uW at 1 MHz with
-OpenSTA's default activity, 1.14 uA at 1.8 V (`logic_flow` in the same run); this is from the report, not from a
-simulation, and with it the macro draws 115.4 uA at most. The bounds of the three mismatch rows come from the
-kit's mismatch coefficients (each row's reason gives the sum), not from the simulated figures.
+OpenSTA's default activity, 1.14 uA at 1.8 V (`logic_flow` in the same run). This is from the report, not from a
+simulation. The bounds of the three mismatch rows come from the kit's mismatch coefficients (each row's reason
+gives the sum), not from the simulated figures. comparator_offset_sigma moved from 1.98 to 2.32 mV against the
+earlier landing with no change to the comparator: the bias gained devices, and every device takes its mismatch
+draw in netlist order, so the 40 samples are a new draw.
+
+Supply ripple is held by three rows. `ripple_ac` finds the sensor's code at -40, 42 and 125 C, holds the trial
+code there, moves vref by at most 8 mV to put the comparator at its trip, and divides the transfer from the
+supply (VDD and VDDD through one shared 2 ohm impedance) to the comparator's second-stage input by the transfer
+from vdac to the same node. `ripple` converts once clean and twice with 40 mV pk-pk on VDD and VDDD and 10 mV
+pk-pk on VSS, in opposite phase, through their impedances. Its own .ac finds the peak of the supply's transfer
+to vdac - vbe up to 5 MHz (at 5 MHz at each corner) and the phase at which the error is largest at the rising
+clock edges, and the first ripple conversion starts at that phase and the second at the opposite one. The phase is
+placed at the clock edge and not at the comparator's decision, which comes later by part of a ripple period at
+5 MHz. Every whole-converter bench returns the reference's source to the macro's VSS node, behind the 2 ohm
+ground impedance.
 
 The model (`model/`) fits VBE against temperature at each corner from the sensor simulated there, takes the
 window, the string's INL, the offsets and the noise from block simulations at the same corner, and applies
 two-point trim at -15 and 95 C with the fixed curvature correction of design review R10. `model_agreement`
 checks it against the whole converter on transistors at -20, 45 and 100 C, which neither the fit nor the trim
-uses. Trim alone leaves 1.77 C at tt and 2.07 C at ss_cold; the correction brings these to 0.75 and 1.05 C.
+uses. Trim alone leaves 1.67 C at tt and 1.97 C at ss_cold, and the correction brings these to 0.88 and 0.95 C.
 
-Three planted faults run with the converter's sign-off, each a patch applied to a copy whose first lines say
+Four planted faults run with the converter's sign-off, each a patch applied to a copy whose first lines say
 that it is a deliberate test bug, and each was caught in the run above: `small_sensor` (a small PNP in the
 sensing pair, refused by pnp_cold_margin), `narrow_sensor_mirror` (the sensor's mirror unit 1 um wide rather than
-4 um, which moves and bends the model's VBE and is refused by pnp_hot_margin) and `logic_bit_index` (the SAR's
-bit index counted from 7, refused by logic_bench_failures).
+4 um, which moves and bends the model's VBE and is refused by pnp_hot_margin), `logic_bit_index` (the SAR's
+bit index counted from 7, refused by logic_bench_failures) and `tree_wells_on_vdd` (the tree's PMOS wells tied
+back to VDD, refused by ripple_rejection at -19.95 dB).
 
 `doc/datasheet.rst` is the user guide, with the electrical characteristics over the corners and the main
 curves, drawn by `doc/plot_datasheet.py` from the run folders of the run above (`make datasheet
-RUN=build/runs/full4`).
+RUN=build/runs/full6`).
 
 The one listed miss is a pytest case of the model: design review R10 expected two-point trim alone to exceed 2 C
 on the typical corner's VBE curve, and it gives 1.92 C there. It stays in as an expected failure and is on
@@ -178,9 +203,9 @@ temperature. The window is set by resistor ratios alone.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD | supply | analog supply, 1.71 to 1.89 V |
-| VDDD | supply | select driver supply, tied to VDD |
+| VDDD | supply | select driver supply, tied to VDD and filtered inside the macro (20 kohm, about 54 pF) |
 | VSS | supply | ground and substrate |
-| vref | input | 0.9 V reference |
+| vref | input | 0.9 V reference, referred to this macro's VSS (return the reference's source to the VSS pin) |
 | trial0 to trial7 | input | trial code from the SAR logic |
 | comp | output | comparator decision to the SAR logic |
 
