@@ -14,7 +14,9 @@ You can repeat the runs from the project's root with:
    make crossings
 
 which runs ``signoff run crossings/crossings.toml -j 3 --out build/crossings``. The figures below are from that
-run on 2026-12-25, which ended in SIGNOFF PASS (8 of 8 rows met, on the schematics).
+run (with ``-j 2``) on 2026-12-25, on the bias with its bypass capacitors, the PMOS-input buffer and the tree with
+its wells on vtop, and it ended in SIGNOFF PASS (8 of 8 rows met, on the schematics). The tables under Figures per
+bench are written from its run folder by ``python3 doc/crossings_tables.py build/crossings``.
 
 Crossings
 ---------
@@ -79,11 +81,11 @@ Each row keeps the limit that the sign-off gives it.
      - Where
    * - bias_startup
      - at most 20 us
-     - 10.08 us
-     - ff_cold_rc_high
+     - 10.69 us
+     - ss_cold
    * - bias_startup_off
      - at most 0.1 uA
-     - 8.5e-5 uA
+     - 5.1e-5 uA
      - ff_hot_rc_high
    * - pnp_cold_margin
      - at least 0 mV
@@ -91,16 +93,16 @@ Each row keeps the limit that the sign-off gives it.
      - ss_hot_1v89
    * - pnp_hot_margin
      - at least 0 mV
-     - 29.83 mV
+     - 29.84 mV
      - ff_hot_1v71
    * - buffer_phase_margin
      - at least 55 deg
-     - 72.0 deg
-     - ff_hot_1v71
+     - 68.7 deg
+     - ss_cold_rc_low
    * - dac_settling
      - at most 400 ns
-     - 217.9 ns
-     - ss_hot_1v89
+     - 298.8 ns
+     - ff_hot_rc_high
    * - comparator_tail_headroom
      - at least 0 mV
      - 196.9 mV
@@ -133,49 +135,49 @@ current of the start-up sense pull-up, all at 20 us.
      - bias_ua
      - sense_ua
    * - ss_cold
-     - 10.062
-     - 2.9e-8
-     - 16.71
+     - 10.689
+     - -1.0e-07
+     - 30.62
      - 0.750
-     - 0.018
+     - 0.136
    * - ff_hot_1v71
-     - 10.023
-     - 5.5e-5
-     - 6.96
+     - 9.289
+     - 4.7e-05
+     - 20.14
      - 1.463
-     - 0.125
+     - 0.167
    * - ss_hot_1v89
-     - 10.054
-     - 2.9e-5
-     - 11.10
+     - 10.011
+     - 2.2e-05
+     - 22.81
      - 1.117
-     - 0.155
+     - 0.178
    * - ss_cold_rc_low
-     - 10.037
-     - 5.6e-8
-     - 18.86
+     - 9.998
+     - -4.3e-08
+     - 33.81
      - 1.020
-     - 0.016
+     - 0.136
    * - ss_hot_rc_low
-     - 10.019
-     - 2.2e-5
-     - 11.22
+     - 9.768
+     - 2.1e-05
+     - 23.29
      - 1.509
-     - 0.071
+     - 0.124
    * - ff_cold_rc_high
-     - 10.078
-     - -8.0e-7
-     - 18.52
+     - 10.079
+     - -7.0e-08
+     - 32.91
      - 0.704
-     - 0.100
+     - 0.261
    * - ff_hot_rc_high
-     - 10.061
-     - 8.5e-5
-     - 7.36
+     - 9.827
+     - 5.1e-05
+     - 19.79
      - 1.089
-     - 0.249
+     - 0.235
 
-The negative startup_ua at ff_cold_rc_high is the read-out's resolution, and the branch is off there.
+The negative startup_ua figures at the cold crossings are the read-out's resolution, and the branch is off there.
 
 Sensor
 ~~~~~~
@@ -212,13 +214,13 @@ it. Crossings that differ in temperature alone give the same figures.
      - -1.9268
    * - ss_cold_rc_low
      - 787.41
-     - 469.20
+     - 469.19
      - 28.22
      - 31.50
      - -1.9286
    * - ss_hot_rc_low
      - 787.41
-     - 469.20
+     - 469.19
      - 28.22
      - 31.50
      - -1.9286
@@ -248,47 +250,47 @@ Reference buffer
      - ugf_mhz
      - phase_margin_deg
    * - ss_cold
-     - 0.203
-     - 345.8
-     - 62.54
-     - 2.56
-     - 78.97
+     - 0.269
+     - 166.2
+     - 63.4
+     - 1.80
+     - 73.1
    * - ff_hot_1v71
-     - 0.174
-     - 448.1
-     - 59.99
-     - 4.03
-     - 72.01
+     - 0.247
+     - 610.3
+     - 65.8
+     - 3.27
+     - 71.0
    * - ss_hot_1v89
-     - 0.104
-     - 426.3
-     - 63.12
-     - 2.64
-     - 76.77
+     - 0.234
+     - 641.5
+     - 64.8
+     - 2.15
+     - 74.9
    * - ss_cold_rc_low
-     - 0.204
-     - 335.6
-     - 62.77
-     - 4.13
-     - 75.27
+     - 0.259
+     - 152.0
+     - 68.3
+     - 2.93
+     - 68.7
    * - ss_hot_rc_low
-     - 0.102
-     - 410.9
-     - 62.99
-     - 4.18
-     - 72.74
+     - 0.253
+     - 443.0
+     - 65.9
+     - 3.37
+     - 70.1
    * - ff_cold_rc_high
-     - 0.198
-     - 384.8
-     - 62.32
-     - 2.41
-     - 77.54
+     - 0.270
+     - 511.8
+     - 61.8
+     - 1.79
+     - 73.2
    * - ff_hot_rc_high
-     - 0.193
-     - 463.2
-     - 60.21
-     - 2.56
-     - 76.03
+     - 0.223
+     - 808.7
+     - 64.9
+     - 2.11
+     - 75.7
 
 String and tree
 ~~~~~~~~~~~~~~~
@@ -307,54 +309,54 @@ worst of the three, is the dac_settling row.
      - follow_error_mv
      - settle_ns
    * - ss_cold
-     - 96.7
-     - 202.8
-     - 160.2
-     - 0.0004
-     - 0.203
-     - 202.8
+     - 75.6
+     - 218.1
+     - 191.0
+     - 0.0040
+     - 0.269
+     - 218.1
    * - ff_hot_1v71
-     - 61.2
-     - 155.6
-     - 127.7
-     - 0.0041
-     - 0.174
-     - 155.6
+     - 53.0
+     - 218.2
+     - 165.1
+     - 0.0026
+     - 0.247
+     - 218.2
    * - ss_hot_1v89
-     - 81.5
-     - 217.9
-     - 174.0
-     - 0.0054
-     - 0.104
-     - 217.9
+     - 66.8
+     - 296.1
+     - 224.6
+     - 0.0031
+     - 0.234
+     - 296.1
    * - ss_cold_rc_low
-     - 85.0
-     - 144.8
-     - 117.6
-     - 0.0004
-     - 0.205
-     - 144.8
+     - 59.4
+     - 154.4
+     - 137.9
+     - 0.0036
+     - 0.259
+     - 154.4
    * - ss_hot_rc_low
-     - 86.9
-     - 163.7
-     - 134.6
-     - 0.0094
-     - 0.102
-     - 163.7
+     - 58.4
+     - 220.2
+     - 165.9
+     - 0.0048
+     - 0.253
+     - 220.2
    * - ff_cold_rc_high
-     - 68.6
-     - 195.2
-     - 153.5
-     - 0.0002
-     - 0.199
-     - 195.2
+     - 65.6
+     - 226.3
+     - 198.3
+     - 0.0019
+     - 0.271
+     - 226.3
    * - ff_hot_rc_high
-     - 72.4
-     - 216.3
-     - 170.9
-     - 0.0030
-     - 0.193
-     - 216.3
+     - 66.6
+     - 298.8
+     - 225.6
+     - 0.0019
+     - 0.223
+     - 298.8
 
 Comparator
 ~~~~~~~~~~
@@ -379,8 +381,8 @@ row, is the lesser of the two differences. The noise is the .noise estimate from
      - 325.3
      - 102.9
      - 222.4
-     - 0.0580
-     - 0.0573
+     - 0.0579
+     - 0.0571
    * - ff_hot_1v71
      - 772.1
      - 217.2
@@ -388,59 +390,59 @@ row, is the lesser of the two differences. The noise is the .noise estimate from
      - 217.2
      - 530.8
      - 0.0735
-     - 0.0707
+     - 0.0706
    * - ss_hot_1v89
      - 764.9
      - 178.4
      - 740.5
      - 178.4
      - 562.1
-     - 0.0776
-     - 0.0770
+     - 0.0775
+     - 0.0769
    * - ss_cold_rc_low
      - 338.1
      - 116.8
      - 313.7
      - 116.8
      - 196.9
-     - 0.0511
-     - 0.0507
+     - 0.0510
+     - 0.0506
    * - ss_hot_rc_low
      - 594.4
      - 201.8
      - 570.3
      - 201.8
      - 368.5
-     - 0.0693
-     - 0.0689
+     - 0.0692
+     - 0.0688
    * - ff_cold_rc_high
      - 687.7
      - 113.3
      - 662.7
      - 113.3
      - 549.4
-     - 0.0603
-     - 0.0589
+     - 0.0602
+     - 0.0588
    * - ff_hot_rc_high
      - 945.0
      - 192.4
      - 920.7
      - 192.4
      - 728.3
-     - 0.0810
+     - 0.0809
      - 0.0786
 
 Comparator offset over 300 samples
 ----------------------------------
 
 The comparator's offset sigma is signed off on 40 mismatch samples at every combination. The combination with
-the largest sigma in the last whole sign-off (tt, -40 C, 1.71 V, common mode 0.85 V) was run once more with 300
-samples, from the project's root:
+the largest sigma in the whole sign-off run that the README names (tt, -40 C, 1.71 V, common mode 0.40 V, 2.32 mV)
+was run once more with 300 samples on the extracted comparator, from the project's root:
 
 .. code-block:: sh
 
    signoff sim signoff/ullage.toml comparator_offset --corner tt --samples 300 \
-       --at temp=-40 --at vdd=1.71 --at vcm=0.85 -j 3 --out build/h3/offset300
+       --at temp=-40 --at vdd=1.71 --at vcm=0.4 -j 3 --out build/runs/offset300
 
 Each ``--at`` sets one name, because commas in a value would make a sweep. Sample N runs with seed N.
 
@@ -452,35 +454,32 @@ Each ``--at`` sets one name, because commas in a value would make a sweep. Sampl
    * - Samples
      - 300 (seeds 1 to 300)
    * - Sigma (n - 1)
-     - 2.125 mV
+     - 2.132 mV
    * - Mean
-     - 0.008 mV
-   * - Worst sample
-     - +6.188 mV (seed 259)
+     - -0.147 mV
+   * - Largest sample
+     - +5.865 mV (seed 203)
    * - Most negative sample
-     - -5.415 mV
+     - -7.402 mV (seed 111)
    * - Limit on sigma
      - 3 mV
 
-The 300-sample sigma meets the 3 mV limit, and lies close to the 1.94 mV that 40 samples gave.
+The 300-sample sigma meets the 3 mV limit. The 40 samples of the sign-off gave 2.32 mV at this combination, within
+the spread that a 40-sample estimate has about the 300-sample one.
 
 Buffer offset and VBE spread
 ----------------------------
 
 Two more mismatch rows are part of the sign-off, each with 40 samples at tt. The buffer_offset bench runs the
 reference buffer as a follower on the real bias, driving the string with a held code and the comparator, and
-prints vtop less vref from an operating point. The pnp bench gives VBE at -40 C and 125 C. Each bound is 1.35
-times a sigma estimated from the kit's mismatch coefficients and every device's sensitivity at the tt operating
-point, the reasoning of which is given in the row. The sensor's spread comes almost wholly from the bias
-mirrors, through UT ln(I). The kit's pnp_05v5 model has mismatch on IS (which also scales XTI) and on BF, but it
-moves VBE by less than 0.13 mV here.
+prints vtop less vref from an operating point. The pnp bench gives VBE at -40 C and 125 C. Each bound is a
+multiple of a sigma estimated from the kit's mismatch coefficients and every device's sensitivity at the tt
+operating point (1.97 for the buffer and 1.35 for VBE), the reasoning of which is given in the row. The sensor's
+spread comes almost wholly from the bias mirrors, through UT ln(I). The kit's pnp_05v5 model has mismatch on IS
+(which also scales XTI) and on BF, but it moves VBE by less than 0.13 mV here.
 
-The figures below are from these runs on 2026-12-25:
-
-.. code-block:: sh
-
-   signoff sim signoff/ullage.toml buffer_offset --corner tt --samples 40 -j 3 --out build/h3/bo
-   signoff sim signoff/ullage.toml pnp --corner tt --samples 40 -j 3 --out build/h3/pnp
+The figures below are from the 40 samples of these rows in the whole sign-off run that the README names
+(``build/runs/full6``).
 
 .. list-table::
    :header-rows: 1
@@ -492,23 +491,23 @@ The figures below are from these runs on 2026-12-25:
      - Mean
      - Range
    * - buffer_offset_sigma
-     - 2.11 mV
+     - 1.47 mV
      - 2.9 mV
-     - 1.888 mV
-     - -0.366 mV
-     - -5.771 to 3.780 mV
+     - 1.258 mV
+     - -0.367 mV
+     - -3.104 to 2.955 mV
    * - vbe_cold_sigma
      - 2.20 mV
      - 3.0 mV
-     - 2.182 mV
-     - 786.16 mV
-     - 780.55 to 791.08 mV
+     - 2.165 mV
+     - 786.03 mV
+     - 781.11 to 790.68 mV
    * - vbe_hot_sigma
      - 2.41 mV
      - 3.3 mV
-     - 2.386 mV
-     - 468.02 mV
-     - 462.16 to 473.46 mV
+     - 2.369 mV
+     - 467.89 mV
+     - 462.74 to 472.96 mV
 
 A buffer offset scales every tap by the same factor, so it is a gain error of the window that the two-point trim
 removes, like the VBE spread.

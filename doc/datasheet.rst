@@ -424,7 +424,7 @@ fit nor the trim uses (row model_agreement).
 .. figure:: datasheet_offset.png
 
    Comparator offset, 40 mismatch samples at tt, -40 C, 0.4 V and 1.71 V, the combination with the largest
-   sigma (1.98 mV), on the extracted comparator (``comparator_offset``).
+   sigma (2.32 mV), on the extracted comparator (``comparator_offset``).
 
 Supply rejection
 ----------------
@@ -470,7 +470,7 @@ Area
      - 3062.5 um2 (41.16 x 74.40 um)
      - drawn, ``signoff run signoff/comparator.toml``
    * - ref_buffer
-     - 8189.8 um2 (71.96 x 113.81 um)
+     - 8189.4 um2 (71.96 x 113.81 um)
      - drawn, ``signoff run signoff/ref_buffer.toml``
    * - sar_control
      - 60 x 60 um die, 2409.8 um2 core, 157 cells

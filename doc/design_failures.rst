@@ -173,6 +173,18 @@ The supply's 2 nH lead tripled the run time
    CPU with it and 49 s without it, with the same codes (copies of the tt run folder run outside the
    sign-off). The benches use 2 ohm alone.
 
+The comparator's well ripple did not cancel at the top of the window
+   With the new buffer on its schematic, ``ripple_ac`` met its limit at tt but gave -22.2, -33.0 and -36.9 dB
+   at ss_cold at -40, 42 and 125 C. At -40 C (code 35) vdac took -24.9 dB of the supply at 1 MHz and vbe
+   -34.8 dB. With the pair's wells on a quiet source in a diagnostic copy the figure fell to -45.4 dB, so the
+   path was the pair's gate-to-well charge, which cancels only while vdac's source resistance matches the
+   sensor's. At the top of the window at ss_cold both tree gates are weak, and vdac's resistance was about
+   three times the sensor's. Diagnostic copies of the ss_cold runs with wider tree gates gave, at -40, 42 and
+   125 C: four times the PMOS width alone -28.1, -36.3 and -39.2 dB; twice both widths -36.3, -42.6 and
+   -40.1 dB; three times both -48.1, -36.8 and -36.1 dB, because the bottom of the window then fell below the
+   sensor's resistance; twice the NMOS and four times the PMOS width -39.8, -41.2 and -39.2 dB, which was kept.
+   dac_settling then gave 301.5 ns at ss_hot and 215.0 ns at ss_cold.
+
 The 30 MHz ripple run stopped on its timestep
    With a maximum step of 2 ns, ``ripple`` at 30 MHz stopped 33 us into the run with "timestep too small" on
    the reference source's branch, at a falling clock edge. The same deck stopped at the same point without
@@ -266,7 +278,7 @@ Clipped codes agreed whatever the model said
 
 Two-point trim alone was better than the review expected
    Design review R10 expected two-point trim alone to exceed 2 C on the sensor's curve. On the VBE curve of the
-   typical corner it gives 1.92 C worst in the pytest case, while ``model_accuracy`` gives 1.77 C at tt and
-   2.07 C at ss_cold in the run that the README names, so where it lands depends on the corner and on where the
+   typical corner it gives 1.92 C worst in the pytest case, while ``model_accuracy`` gives 1.67 C at tt and
+   1.97 C at ss_cold in the run that the README names, so where it lands depends on the corner and on where the
    trim codes fall. The pytest case that asserts more than 2 C stays in as an expected failure and is listed in
    ``signoff/pending``. The corrected error, 0.905 C on the same curve, meets the case's 1.3 C bound.

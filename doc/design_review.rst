@@ -45,7 +45,7 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - Moderate
      - Design to 2.4 mV with 45 to 60 um2 pair devices; vdac on the diode-side gate.
      - Locked row comparator_offset_sigma. One run of 300 samples outside CI at its worst combination (tt,
-       -40 C, 1.71 V, vcm 0.85 V) gave 2.125 mV, recorded in the page on corners beyond the sign-off.
+       -40 C, 1.71 V, vcm 0.40 V) gave 2.132 mV, recorded in the page on corners beyond the sign-off.
    * - R5
      - From about 1 uA, start-up cannot charge some 6 pF of mirror gates within 20 us at ss_cold.
      - Moderate

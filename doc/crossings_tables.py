@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# Crossing tables
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$")
+
+# section title, then (column label, bench, folder suffix, figure, format) for each column
+TABLES = [
+    ("Bias start-up", [
+        ("settle_us", "bias_startup", "", "settle_us", "{:.3f}"),
+        ("startup_ua", "bias_startup", "", "startup_ua", "{:.1e}"),
+        ("startup_peak_ua", "bias_startup", "", "startup_peak_ua", "{:.2f}"),
+        ("bias_ua", "bias_startup", "", "bias_ua", "{:.3f}"),
+        ("sense_ua", "bias_startup", "", "sense_ua", "{:.3f}"),
+    ]),
+    ("Sensor", [
+        ("vbe_cold_mv", "pnp", "", "vbe_cold_mv", "{:.2f}"),
+        ("vbe_hot_mv", "pnp", "", "vbe_hot_mv", "{:.2f}"),
+        ("cold_margin_mv", "pnp", "", "cold_margin_mv", "{:.2f}"),
+        ("hot_margin_mv", "pnp", "", "hot_margin_mv", "{:.2f}"),
+        ("slope_mv_per_k", "pnp", "", "slope_mv_per_k", "{:.4f}"),
+    ]),
+    ("Reference buffer", [
+        ("follow_error_mv", "buffer_stability", "", "follow_error_mv", "{:.3f}"),
+        ("tail_vds_mv", "buffer_stability", "", "tail_vds_mv", "{:.1f}"),
+        ("loop_gain_db", "buffer_stability", "", "loop_gain_db", "{:.1f}"),
+        ("ugf_mhz", "buffer_stability", "", "ugf_mhz", "{:.2f}"),
+        ("phase_margin_deg", "buffer_stability", "", "phase_margin_deg", "{:.1f}"),
+    ]),
+    ("String and tree", [
+        ("128 to 64", "dac_settling", "", "settle_128_64_ns", "{:.1f}"),
+        ("255 to 128", "dac_settling", "", "settle_255_128_ns", "{:.1f}"),
+        ("128 to 192", "dac_settling", "", "settle_128_192_ns", "{:.1f}"),
+        ("tap_miss_mv", "dac_settling", "", "tap_miss_mv", "{:.4f}"),
+        ("follow_error_mv", "dac_settling", "", "follow_error_mv", "{:.3f}"),
+        ("settle_ns", "dac_settling", "", "settle_ns", "{:.1f}"),
+    ]),
+    ("Comparator", [
+        ("vsd at 0.85 V", "comparator_headroom", "", "vsd_at_850_mv", "{:.1f}"),
+        ("vdsat at 0.85 V", "comparator_headroom", "", "vdsat_at_850_mv", "{:.1f}"),
+        ("vsd at 0.88 V", "comparator_headroom", "", "vsd_at_880_mv", "{:.1f}"),
+        ("vdsat at 0.88 V", "comparator_headroom", "", "vdsat_at_880_mv", "{:.1f}"),
+        ("tail_margin_mv", "comparator_headroom", "", "tail_margin_mv", "{:.1f}"),
+        ("noise at 0.40 V", "comparator_noise", "_vcm_0.4", "noise_mv_rms", "{:.4f}"),
+        ("noise at 0.85 V", "comparator_noise", "_vcm_0.85", "noise_mv_rms", "{:.4f}"),
+    ]),
+]
+
+
+def figures(log):
+    """Every 'name = number' line of a run's log."""
+    if not log.is_file():
+        sys.exit(f"crossings_tables: missing run log {log}")
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def table(spec, corners, columns):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines += [f"     - {label}" for label, *_ in columns]
+    for corner in corners:
+        lines.append(f"   * - {corner}")
+        for label, bench, suffix, name, form in columns:
+            values = figures(spec / bench / f"{corner}{suffix}" / "run.log")
+            if name not in values:
+                sys.exit(f"crossings_tables: {bench} at {corner}{suffix} printed no {name}")
+            lines.append(f"     - {form.format(values[name])}")
+    return lines
+
+
+def replace_table(text, title, lines):
+    """Swap the first list-table after a section title for new lines."""
+    start = text.index(f"\n{title}\n")
+    begin = text.index(".. list-table::", start)
+    end = text.index("\n\n", text.index("   * - ", begin))
+    while text[end + 2:end + 4] == "  ":
+        end = text.index("\n\n", end + 2)
+    return text[:begin] + "\n".join(lines) + text[end:]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the crossing tables from a run folder.")
+    parser.add_argument("run", help="output folder of signoff run crossings/crossings.toml")
+    parser.add_argument("--page", default="doc/crossings.rst")
+    parser.add_argument("--config", default="crossings/crossings.toml")
+    args = parser.parse_args()
+
+    config = tomllib.loads(Path(args.config).read_text())
+    corners = [corner["name"] for corner in config["corner"]]
+    spec = Path(args.run) / "spec"
+    page = Path(args.page)
+    text = page.read_text()
+    for title, columns in TABLES:
+        print(f"writing the {title.lower()} table")
+        text = replace_table(text, title, table(spec, corners, columns))
+    page.write_text(text)
+    print(f"wrote {page}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -132,12 +132,18 @@ on the typical corner's VBE curve, and it gives 1.92 C there. It stays in as an 
 them to `build/layout/`. Each has a configuration of its own, `signoff/comparator.toml` and
 `signoff/ref_buffer.toml`, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen,
 and one row on a bench that holds the block alone on a copy of its bias leg and load. Both ended SIGNOFF PASS in
-`signoff run signoff/comparator.toml -j 6` and `signoff run signoff/ref_buffer.toml -j 3` on 2026-12-25.
+the clean-clone run of `bash .ci/run` named under Run times.
 
 | Cell | Area | Row on the block alone | Figure | Matching |
 |---|---|---|---|---|
 | comparator | 3062.5 um2 (41.16 x 74.40 um) | comparator_delay_alone, 300 ns | 156.9 ns at ss_cold, 0.85 V | pair in ABBA ABBA ABBA with dummies, the 20 tail and 10 gain-stage source units on one centroid, load and gain devices interleaved |
-| ref_buffer | 4387.4 um2 (125.89 x 34.85 um) | buffer_phase_margin_alone, 55 deg | 70.2 deg at ff_hot | pair in AABBBBAA with dummies, mirror load in the middle of the output row, dummies at every row's ends |
+| ref_buffer | 8189.4 um2 (71.96 x 113.81 um) | buffer_phase_margin_alone, 55 deg | 74.0 deg at ff_hot | pair in two rows, D D A B A B D D over D D B A B A D D, each row one continuous diffusion, so both halves see the same distances to its ends and share a centroid; mirror load X AA BB BB AA X; second stage with dummies at the row's ends |
+
+The buffer's vtop pin sits on its metal 3 trunk where the feedback track joins it, and every device that carries
+current joins the trunk below that point, so no load current flows between the sense tap and the pin. `make
+layout` prints the drawn resistance between them from the metal's sheet resistance: 0.024 ohm, 0.00035 mV at the
+string's largest current of 14.8 uA. The four MIM capacitors (Miller and three bias holds) sit in one column over
+the rings, which is most of the new area.
 
 `layout/plot_cells.py` draws the pictures below from the GDS files.
 
@@ -148,10 +154,12 @@ refuses.
 
 ## Corners beyond the sign-off
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (fast and hot at
-1.71 V, slow and hot at 1.89 V, and each device corner against the opposite passives corner). It is not part of
-CI. Every block met every row of its bench there, and `doc/crossings.rst` holds the figures, with the one run of
-comparator_offset at 300 samples (2.125 mV sigma at tt, -40 C, 1.71 V and vcm 0.85 V).
+`make crossings` runs the block benches bias_startup, pnp, buffer_stability, dac_settling, comparator_headroom and
+comparator_noise at the crossings of the specification's ranges (fast and hot at 1.71 V, slow and hot at 1.89 V,
+and each device corner against the opposite passives corner), on the schematics. It is not part of CI, and the
+whole-converter benches do not run there. In its run on this landing's blocks every row of those benches was met,
+and `doc/crossings.rst` holds the figures, with one run of comparator_offset at 300 samples (2.132 mV sigma at
+tt, -40 C, 1.71 V and vcm 0.40 V).
 
 ## Tools
 
@@ -213,31 +221,38 @@ The SAR logic (`rtl/sar_control.sv`) has the ports clk, rst_n, comp, trial[7:0],
 
 ## Run times
 
-The converter's sign-off holds 517 runs. The table gives each bench's count and the wall time of one run in the
-whole run above, eight at a time on eight cores, taken from the times the files of its run folder were written.
+`bash .ci/run` on a clean clone of commit 1b64518, with an empty HOME and CI=true, took 128.4 CPU-minutes (7537 s
+user and 165 s system for the whole script) and 25 min 1 s of wall time on eight cores that other runs shared.
+The budget is 150 CPU-minutes, which keeps CI inside its 120 minutes on a two-core machine. The converter's
+sign-off is nearly all of it. The run above alone took 132.7 CPU-minutes (7792 s user and 172 s system), so the
+same work measures a few CPU-minutes apart from one run to the next.
+
+The converter's sign-off holds 538 runs. The table gives each bench's count and the wall time of one run in the
+run above, eight at a time on eight cores, taken from the times the files of its run folder were written.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| comparator_delay | 6 | 133 to 219 s |
-| supply_step | 5 | 166 to 177 s |
-| convert | 15 | 80 to 110 s |
-| model_agreement | 15 | 66 to 76 s |
-| dac_settling | 2 | 71 to 75 s |
-| logic_flow | 1 | 67 s |
-| model_accuracy | 5 | 32 to 39 s |
-| buffer_stability | 5 | 11 to 16 s |
-| buffer_offset | 40 | 5 to 9 s |
+| supply_step | 10 | 100 to 124 s |
+| comparator_delay | 6 | 102 to 331 s |
+| convert | 15 | 55 to 77 s |
+| ripple | 7 | 88 to 281 s |
+| model_agreement | 15 | 51 to 73 s |
+| comparator_offset | 320 | 1 to 4 s |
+| ripple_ac | 9 | 42 to 70 s |
+| buffer_offset | 40 | 7 to 11 s |
+| model_accuracy | 5 | 37 to 48 s |
+| string_inl | 40 | 5 to 6 s |
+| dac_settling | 2 | 78 s |
+| buffer_stability | 5 | 12 to 18 s |
+| pnp | 45 | 1 to 2 s |
+| logic_flow | 1 | 69 s |
+| comparator_noise | 10 | 2 to 3 s |
+| bias_startup | 5 | 4 s |
 | logic_bench | 1 | 7 s |
-| string_inl | 40 | 3 to 5 s |
-| bias_startup | 5 | 3 to 4 s |
-| comparator_offset | 320 | 1 to 3 s |
-| comparator_noise | 10 | 1 to 2 s |
-| pnp | 45 | 1 s |
-| comparator_headroom | 1 | under 1 s |
+| comparator_headroom | 1 | 1 s |
 | logic_reset | 1 | under 1 s |
 
-The three planted faults take 13 s after the rows.
-The two block configurations take under a minute together, most of it DRC. One convert run simulates 24.5 us (a
-settling period and two conversions) with a 20 ns maximum step. Before the blocks were drawn, three convert runs
-at ss_cold side by side took 65 s wall and 176 s of CPU, about 59 s of CPU a run or 2.4 s a simulated
-microsecond.
+The four planted faults take 266 s after the rows, most of it the nine ripple_ac runs of the tree-well fault.
+The two block configurations take under a minute together, most of it DRC. The whole-converter transients run
+with KLU, which took about a fifth off each run with the same codes. The longest ripple run is the one at 30 MHz,
+with a 2.5 ns maximum step.
