@@ -100,10 +100,10 @@ Xnbias_n5 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps
 * The pull-up's gate sits on VSS. On ncore, its channel coupled VDD into the
 * gate of every NMOS copy, which moved the sensor's current with supply ripple.
 * Three 20 um devices in series make a 60 um pull-up, since the models stop
-* at 20 um. It draws under 0.3 uA once the core runs. The four sense devices
-* can sink about 2 uA at full core current, so sense sits near VSS and the
-* injectors stay shut. With one, sense idled near 0.3 V and the start-up loop
-* rang at about 1.9 MHz after a supply step.
+* at 20 um. It draws under 0.3 uA once the core runs, and four sense devices
+* in parallel hold sense low against it, so the injectors stay shut. With
+* one, sense idled near 0.3 V and the start-up loop rang at about 1.9 MHz
+* after a supply step.
 Xsense_p sense VSS pull1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xsense_p2 pull1 VSS pull2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xsense_p3 pull2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -118,6 +118,7 @@ Xsense_n4 sense ncore VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps
 Xkick_core pcore sense kick VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xkick_bias pbias sense kick VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xkick_r kick VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+
 * supply-tracking bypass
 * PMOS gate lines are held to VDD and the NMOS gate line to VSS above about
 * 100 kHz, so supply ripple does not reach the copies' currents. Each MIM

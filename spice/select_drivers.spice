@@ -9,7 +9,8 @@
 * supply filter
 * The on gates of the tree couple their select line into vdac, so the drivers
 * run from VDD through 20 kohm into about 54 pF (a 1 us corner). The MOS
-* capacitors hold each edge's charge, about 3 pC, to a droop of some 60 mV.
+* capacitors are sized by estimate to hold an edge's charge, some 3 pC, to a
+* droop of about 60 mV.
 Xfilter_r VDD quiet VSS sky130_fd_pr__res_high_po w=0.35 l=20
 Xfilter_c1 VSS quiet VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 Xfilter_c2 VSS quiet VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
