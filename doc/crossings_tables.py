@@ -8,45 +8,46 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$")
 
-# section title, then (column label, bench, folder suffix, figure, format) for each column
+# section title, bench, then (column label, figure, format) for each column
+# A column may name its own bench and run-folder suffix as a fourth entry.
 TABLES = [
-    ("Bias start-up", [
-        ("settle_us", "bias_startup", "", "settle_us", "{:.3f}"),
-        ("startup_ua", "bias_startup", "", "startup_ua", "{:.1e}"),
-        ("startup_peak_ua", "bias_startup", "", "startup_peak_ua", "{:.2f}"),
-        ("bias_ua", "bias_startup", "", "bias_ua", "{:.3f}"),
-        ("sense_ua", "bias_startup", "", "sense_ua", "{:.3f}"),
+    ("Bias start-up", "bias_startup", [
+        ("settle_us", "settle_us", "{:.3f}"),
+        ("startup_ua", "startup_ua", "{:.1e}"),
+        ("startup_peak_ua", "startup_peak_ua", "{:.2f}"),
+        ("bias_ua", "bias_ua", "{:.3f}"),
+        ("sense_ua", "sense_ua", "{:.3f}"),
     ]),
-    ("Sensor", [
-        ("vbe_cold_mv", "pnp", "", "vbe_cold_mv", "{:.2f}"),
-        ("vbe_hot_mv", "pnp", "", "vbe_hot_mv", "{:.2f}"),
-        ("cold_margin_mv", "pnp", "", "cold_margin_mv", "{:.2f}"),
-        ("hot_margin_mv", "pnp", "", "hot_margin_mv", "{:.2f}"),
-        ("slope_mv_per_k", "pnp", "", "slope_mv_per_k", "{:.4f}"),
+    ("Sensor", "pnp", [
+        ("vbe_cold_mv", "vbe_cold_mv", "{:.2f}"),
+        ("vbe_hot_mv", "vbe_hot_mv", "{:.2f}"),
+        ("cold_margin_mv", "cold_margin_mv", "{:.2f}"),
+        ("hot_margin_mv", "hot_margin_mv", "{:.2f}"),
+        ("slope_mv_per_k", "slope_mv_per_k", "{:.4f}"),
     ]),
-    ("Reference buffer", [
-        ("follow_error_mv", "buffer_stability", "", "follow_error_mv", "{:.3f}"),
-        ("tail_vds_mv", "buffer_stability", "", "tail_vds_mv", "{:.1f}"),
-        ("loop_gain_db", "buffer_stability", "", "loop_gain_db", "{:.1f}"),
-        ("ugf_mhz", "buffer_stability", "", "ugf_mhz", "{:.2f}"),
-        ("phase_margin_deg", "buffer_stability", "", "phase_margin_deg", "{:.1f}"),
+    ("Reference buffer", "buffer_stability", [
+        ("follow_error_mv", "follow_error_mv", "{:.3f}"),
+        ("tail_vds_mv", "tail_vds_mv", "{:.1f}"),
+        ("loop_gain_db", "loop_gain_db", "{:.1f}"),
+        ("ugf_mhz", "ugf_mhz", "{:.2f}"),
+        ("phase_margin_deg", "phase_margin_deg", "{:.1f}"),
     ]),
-    ("String and tree", [
-        ("128 to 64", "dac_settling", "", "settle_128_64_ns", "{:.1f}"),
-        ("255 to 128", "dac_settling", "", "settle_255_128_ns", "{:.1f}"),
-        ("128 to 192", "dac_settling", "", "settle_128_192_ns", "{:.1f}"),
-        ("tap_miss_mv", "dac_settling", "", "tap_miss_mv", "{:.4f}"),
-        ("follow_error_mv", "dac_settling", "", "follow_error_mv", "{:.3f}"),
-        ("settle_ns", "dac_settling", "", "settle_ns", "{:.1f}"),
+    ("String and tree", "dac_settling", [
+        ("128 to 64", "settle_128_64_ns", "{:.1f}"),
+        ("255 to 128", "settle_255_128_ns", "{:.1f}"),
+        ("128 to 192", "settle_128_192_ns", "{:.1f}"),
+        ("tap_miss_mv", "tap_miss_mv", "{:.4f}"),
+        ("follow_error_mv", "follow_error_mv", "{:.3f}"),
+        ("settle_ns", "settle_ns", "{:.1f}"),
     ]),
-    ("Comparator", [
-        ("vsd at 0.85 V", "comparator_headroom", "", "vsd_at_850_mv", "{:.1f}"),
-        ("vdsat at 0.85 V", "comparator_headroom", "", "vdsat_at_850_mv", "{:.1f}"),
-        ("vsd at 0.88 V", "comparator_headroom", "", "vsd_at_880_mv", "{:.1f}"),
-        ("vdsat at 0.88 V", "comparator_headroom", "", "vdsat_at_880_mv", "{:.1f}"),
-        ("tail_margin_mv", "comparator_headroom", "", "tail_margin_mv", "{:.1f}"),
-        ("noise at 0.40 V", "comparator_noise", "_vcm_0.4", "noise_mv_rms", "{:.4f}"),
-        ("noise at 0.85 V", "comparator_noise", "_vcm_0.85", "noise_mv_rms", "{:.4f}"),
+    ("Comparator", "comparator_headroom", [
+        ("vsd at 0.85 V", "vsd_at_850_mv", "{:.1f}"),
+        ("vdsat at 0.85 V", "vdsat_at_850_mv", "{:.1f}"),
+        ("vsd at 0.88 V", "vsd_at_880_mv", "{:.1f}"),
+        ("vdsat at 0.88 V", "vdsat_at_880_mv", "{:.1f}"),
+        ("tail_margin_mv", "tail_margin_mv", "{:.1f}"),
+        ("noise at 0.40 V", "noise_mv_rms", "{:.4f}", ("comparator_noise", "_vcm_0.4")),
+        ("noise at 0.85 V", "noise_mv_rms", "{:.4f}", ("comparator_noise", "_vcm_0.85")),
     ]),
 ]
 
@@ -63,15 +64,16 @@ def figures(log):
     return values
 
 
-def table(spec, corners, columns):
+def table(spec, corners, bench, columns):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {label}" for label, *_ in columns]
     for corner in corners:
         lines.append(f"   * - {corner}")
-        for label, bench, suffix, name, form in columns:
-            values = figures(spec / bench / f"{corner}{suffix}" / "run.log")
+        for label, name, form, *run in columns:
+            column_bench, suffix = run[0] if run else (bench, "")
+            values = figures(spec / column_bench / f"{corner}{suffix}" / "run.log")
             if name not in values:
-                sys.exit(f"crossings_tables: {bench} at {corner}{suffix} printed no {name}")
+                sys.exit(f"crossings_tables: {column_bench} at {corner}{suffix} printed no {name}")
             lines.append(f"     - {form.format(values[name])}")
     return lines
 
@@ -98,9 +100,9 @@ def main():
     spec = Path(args.run) / "spec"
     page = Path(args.page)
     text = page.read_text()
-    for title, columns in TABLES:
+    for title, bench, columns in TABLES:
         print(f"writing the {title.lower()} table")
-        text = replace_table(text, title, table(spec, corners, columns))
+        text = replace_table(text, title, table(spec, corners, bench, columns))
     page.write_text(text)
     print(f"wrote {page}")
     return 0
