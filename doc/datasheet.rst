@@ -446,8 +446,10 @@ pk-pk on VDD and VDDD and 10 mV pk-pk on VSS read the same code as a clean one a
 ff_hot and at 30 MHz at tt (``ripple``). The first ripple conversion starts at the phase at which the transfer's
 error is largest at the clock edges and the second at the opposite phase. A 1 us supply step across the late
 decisions of a conversion did not move the code from 1.71 to 1.89 V or from 1.89 to 1.71 V at any corner
-(``supply_step``). Ripple above about 5 MHz rises toward -13.6 dB at 30 MHz in ``ripple_ac``, and the
-comparator averages it, so the 30 MHz conversions read the clean code.
+(``supply_step``). Ripple above about 5 MHz rises toward -13.6 dB at 30 MHz in ``ripple_ac``. At 30 MHz the
+comparator averages the ripple, but the sensor rectifies part of it and lowers VBE. A reading that lies near a
+code boundary can then read one code higher than a clean conversion, and it did so at ss_cold, -40 C, in a
+review's run of the whole converter.
 
 Reference buffer and bias
 -------------------------

@@ -276,6 +276,12 @@ they stand in ``signoff/ullage.toml`` and the locked limits.
      - Moderate
      - Both resistors' rings carry metal 1 all round and are strapped on metal 1 to the buffer's VSS trunk.
      - LVS and DRC of the redrawn buffer.
+   * - R31
+     - The documents said averaging keeps 30 MHz ripple off the code; a review's whole-converter run found the
+       sensor rectifies part of it, so a reading near a boundary rose one code.
+     - Minor
+     - Documents corrected; design unchanged.
+     - Row ripple_conversion_30mhz, tt only.
    * - S1
      - The tree alone put vdac at -32 dB of VDD at 1 MHz and -21 dB at 30 MHz, through about 205 fF of PMOS
        well junction on VDD and 190 fF of on NMOS gates on select lines at VDDD.

@@ -5,8 +5,9 @@ an 8-bit code at 100 kS/s, ten cycles of a 1 MHz clock, from -40 to 125 C with t
 A PTAT-biased substrate PNP gives a base-emitter voltage that falls by about 1.93 mV/K. A successive-approximation
 loop compares it with the taps of a resistor string, one bit each clock. The string is driven by a buffer from
 the 0.9 V reference and never from VDD. With 40 mV pk-pk of ripple on VDD and VDDD and 10 mV pk-pk on VSS, at
-1 MHz, at 5 MHz and at 30 MHz, no conversion in the sign-off run below moved by a code, and a 1 us supply step
-between 1.71 and 1.89 V in either direction did not move it either.
+1 MHz, at 5 MHz and at 30 MHz, no conversion in the sign-off run below moved by a code, though at 30 MHz a
+reading near a code boundary can rise by one code (the datasheet, "Supply rejection"). A 1 us supply step
+between 1.71 and 1.89 V in either direction did not move the code.
 
 ```
              +-----------+ pbias, pcasc  +------------------+
