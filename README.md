@@ -274,10 +274,14 @@ The SAR logic (`rtl/sar_control.sv`) has the ports clk, rst_n, comp, trial[7:0],
 `bash .ci/run` on a clean clone of commit 7b5d8c3, with an empty HOME and CI=true, took 121.5 CPU-minutes (7113 s
 user and 179 s system for the whole script) and 20 min 37 s of wall time on eight cores. The same script on a
 clean clone of 942eb4f, which changed only this paragraph, took 147.1 CPU-minutes (8636 s user and 190 s system)
-and 23 min 55 s, with nothing else running either time. The budget is 150 CPU-minutes, which keeps CI inside its
-120 minutes on a two-core machine, so CI now stands close to it, and the spread between two runs of the same
-work is wide. The converter's sign-off is nearly all of it. The run above alone took 146.5 CPU-minutes (8604 s user and 184 s system) before `option klu` was added to
-comparator_delay, bias_startup, dac_settling and the model's converter deck. The CI run gave every figure of the
+and 23 min 55 s, with nothing else running either time. On a clean clone of cf344cb, which changed only
+documents, it took 186.8 CPU-minutes (11013 s user and 197 s system) and 30 min 40 s, with nothing else running;
+the longest run of each of ripple_ac, ripple, convert, comparator_delay, power_up and supply_step took 29 to 67%
+longer than in the table below, read from the times at which its run folder's files were written.
+The budget is 180 CPU-minutes, which keeps CI inside its 120 minutes on a two-core machine. The same work has
+measured from 121.5 to 186.8 CPU-minutes, the last over the budget, so CI's cost has to come down before a bench
+is added. The converter's sign-off is nearly all of it. The run above alone took 146.5 CPU-minutes (8604 s user and 184 s system) before `option klu` was added to
+comparator_delay, bias_startup, dac_settling and the model's converter deck. The CI run of 7b5d8c3 gave every figure of the
 run above again, but for bias_startup at ff_hot (9.99688 against 9.99689 us). The same work also measures a few
 CPU-minutes apart from one run to the next (142.3 CPU-minutes in a run of the same rows kept in
 `build/runs/full8`).
