@@ -272,22 +272,24 @@ The SAR logic (`rtl/sar_control.sv`) has the ports clk, rst_n, comp, trial[7:0],
 ## Run times
 
 `bash .ci/run` on a clean clone of commit 7b5d8c3, with an empty HOME and CI=true, took 121.5 CPU-minutes (7113 s
-user and 179 s system for the whole script) and 20 min 37 s of wall time on eight cores. The same script on a
-clean clone of 942eb4f, which changed only this paragraph, took 147.1 CPU-minutes (8636 s user and 190 s system)
-and 23 min 55 s, with nothing else running either time. On a clean clone of cf344cb, which changed only
-documents, it took 186.8 CPU-minutes (11013 s user and 197 s system) and 30 min 40 s, with nothing else running;
-the longest run of each of ripple_ac, ripple, convert, comparator_delay, power_up and supply_step took 29 to 67%
-longer than in the table below, read from the times at which its run folder's files were written.
-The budget is 180 CPU-minutes, which keeps CI inside its 120 minutes on a two-core machine. The same work has
-measured from 121.5 to 186.8 CPU-minutes, the last over the budget, so CI's cost has to come down before a bench
-is added. The converter's sign-off is nearly all of it. The run above alone took 146.5 CPU-minutes (8604 s user and 184 s system) before `option klu` was added to
-comparator_delay, bias_startup, dac_settling and the model's converter deck. The CI run of 7b5d8c3 gave every figure of the
-run above again, but for bias_startup at ff_hot (9.99688 against 9.99689 us). The same work also measures a few
-CPU-minutes apart from one run to the next (142.3 CPU-minutes in a run of the same rows kept in
-`build/runs/full8`).
+user and 179 s system for the whole script) and 20 min 37 s of wall time on eight cores. The same script on a clean
+clone of 942eb4f, which changed only this paragraph, took 147.1 CPU-minutes (8636 s user and 190 s system) and 23
+min 55 s, with nothing else running either time. On a clean clone of cf344cb, which changed only documents, it took
+186.8 CPU-minutes (11013 s user and 197 s system) and 30 min 40 s, with nothing else running; the longest run of
+each of ripple_ac, ripple, convert, comparator_delay, power_up and supply_step took 29 to 67% longer than in the
+table below, read from the times at which its run folder's files were written. On a clean clone of 902320d, which
+changed only this paragraph, it took 201.5 CPU-minutes (11886 s user and 206 s system) and 33 min 26 s, with
+nothing else running. The budget is 180 CPU-minutes, which keeps CI inside its 120 minutes on a two-core machine.
+The same work has measured from 121.5 to 201.5 CPU-minutes, the last two over the budget, so CI's cost has to come
+down before a bench is added. The converter's sign-off is nearly all of it. The sign-off run kept in
+`build/runs/full9` alone took 146.5 CPU-minutes (8604 s user and 184 s system) before `option klu` was added to
+comparator_delay, bias_startup, dac_settling and the model's converter deck. The CI run of 7b5d8c3 gave every
+figure of the sign-off run again, but for bias_startup at ff_hot (9.99688 against 9.99689 us). A sign-off run of
+the same rows, kept in `build/runs/full8`, took 142.3 CPU-minutes.
 
 The converter's sign-off holds 546 runs. The table gives each bench's count and the wall time of one run in the
-run above, eight at a time on eight cores, taken from the times the files of its run folder were written.
+sign-off run kept in `build/runs/full9`, eight at a time on eight cores, taken from the times the files of its run
+folder were written.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
